@@ -1,21 +1,3 @@
-"""Trim measurements of alcvtref, shared by the command benches trim.py and trimsweep.py.
-
-Definitions (specification and architecture.md, kept as written there):
-
-    box TC      = (max - min) / (mean * 165 C) * 1e6            ppm/C, VREF over -40..125 C
-    slope(c)    = least-squares dVREF/dT / mean(VREF) * 1e6      ppm/C, code c
-    lsb         = |slope(31) - slope(0)| / 31
-    reversals   = steps slope(c+1) - slope(c) that are zero or against sign(slope(31) - slope(0))
-    r(x)        = (A + x) / (B + 31 - x)                         the I25 mirror ratio at code x
-    procedure   : chord slope s_c = (V(T2) - V(T1)) / (T2 - T1) at codes 0 and 31,
-                  s(x) = a + b * r(x), target s = 0:  r* = -a / b,
-                  x* = (r* (B + 31) - A) / (1 + r*), code = x* clamped to 0..31, rounded
-
-A run counts only when every sweep has all its temperature points, no NaN, the trim pins at
-the code asked for, VREF off the rails and not flat, and the core current inside its window at
-every point; anything else raises MeasureError and the bench prints no figure.
-"""
-
 import math
 import os
 import re
@@ -277,7 +259,8 @@ def icore_window_a(corner, temp):
 
 
 def check_sweep(sweep, grid, vdd, corner):
-    """Raise unless the sweep is valid on its grid (see the module's docstring)."""
+    """Raise unless the sweep has every point of its grid, no NaN, its pins at the code, VREF off
+    the rails and not flat, and the core current in its window at every point."""
     c = sweep.code
     want = bits(c)
     n = len(sweep.temps)

@@ -1,10 +1,3 @@
-"""Bench trim (command; rows tc_typ, tc_trimmed, tc_trimmed_30).
-
-The production trim procedure's code from VREF at -40 and 125 C at codes 0 and 31, then VREF
-from -40 to 125 C in 5 C steps at that code. Prints code, code_unclamped, box_tc_ppm,
-icore_min_ua and icore_max_ua (least and greatest core current over every point run).
-"""
-
 import sys
 from pathlib import Path
 

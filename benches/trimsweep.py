@@ -1,12 +1,3 @@
-"""Bench trimsweep (command; rows trim_step, trim_monotonic, trim_cover).
-
-Nominal run (SIGNOFF_SEED empty): all 32 codes from -40 to 125 C in 5 C steps; prints lsb_ppm,
-reversals, best_tc_ppm, best_code, step_min_ppm, step_max_ppm, slope0_ppm, slope16_ppm,
-slope31_ppm, and the core current's least and greatest value (icore_min_ua, icore_max_ua).
-Mismatch sample (SIGNOFF_SEED set): the production procedure's code (codes 0 and 31 at -40 and
-125 C), then that code +-2 from -40 to 125 C in 15 C steps; prints best_tc_ppm and best_code.
-"""
-
 import sys
 from pathlib import Path
 

@@ -1,0 +1,94 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "zerostart.sp"
+STUB = ROOT / "tests" / "cases" / "stub_start.spice"
+
+# stub_start.spice: VREF = 0.7 (1 - exp(-t / tau)), tau = 50 us / ln(50), so 2.0 % short at 50 us
+STUB_FINAL_V = 0.7
+STUB_ERR_PCT = 2.0
+
+
+def run_deck(tmp_path, top=STUB, temp=27):
+    """benches/zerostart.sp on a stand-in top at tt, 3.3 V; returns ({figure: value}, log)."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    models = kit / "models"
+    (tmp_path / ".spiceinit").write_text(
+        "".join("osdi '%s'\n" % (kit / "osdi" / o)
+                for o in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    header = (".lib %s/cornerMOShv.lib mos_tt\n.lib %s/cornerRES.lib res_typ\n"
+              ".lib %s/cornerCAP.lib cap_typ\n.temp %g\n.param vdd=3.3\n" % (models, models, models, temp))
+    title, body = DECK.read_text().split("\n", 1)
+    assert body.count(".include ../cells/alcvtref.spice") == 1
+    assert body.count(".include icore_window.inc") == 1
+    body = body.replace(".include ../cells/alcvtref.spice", ".include %s" % top)
+    body = body.replace(".include icore_window.inc", ".include %s" % (ROOT / "benches" / "icore_window.inc"))
+    (tmp_path / "run.sp").write_text(title + "\n" + header + body)
+    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=120)
+    log = p.stdout + p.stderr
+    figs = {}
+    for ln in log.splitlines():
+        hit = re.fullmatch(r"([a-z0-9_]+) = (\S+)", ln.strip())
+        if hit:
+            figs[hit.group(1)] = float(hit.group(2))
+    return figs, log
+
+
+def stub_with(tmp_path, old, new):
+    text = STUB.read_text()
+    assert text.count(old) == 1
+    broken = tmp_path / "broken.spice"
+    broken.write_text(text.replace(old, new))
+    return broken
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_release_from_the_zero_state_gives_the_known_error(tmp_path, temp):
+    figs, log = run_deck(tmp_path, temp=temp)
+    assert figs["settle_err_pct"] == pytest.approx(STUB_ERR_PCT, rel=1e-2), log
+    assert figs["vfin"] == pytest.approx(STUB_FINAL_V, rel=1e-4)
+    for node in ("pb", "pc", "n2", "vthn"):
+        assert abs(figs["%s_start_mv" % node]) < 1
+
+
+@pytest.mark.parametrize("node, held", [("PB", 1.04), ("PC", 1.5), ("N2", 0.3), ("VTHN", 0.2)])
+def test_first_point_off_the_zero_state_gives_no_figure(tmp_path, node, held):
+    """A stiff source on one gate node keeps the .ic from holding it, as uic did on PB."""
+    top = stub_with(tmp_path, "R%s %s" % (node.lower(), node), "Vheld %s VSS %g\nRx%s %s" % (node, held, node.lower(), node))
+    figs, log = run_deck(tmp_path, top=top)
+    assert "settle_err_pct" not in figs, log
+    assert "not the zero-current state" in log
+    assert abs(figs["%s_start_mv" % node.lower()]) > 50
+
+
+def test_pb_just_inside_and_just_outside_the_50_mv_band(tmp_path):
+    inside = stub_with(tmp_path, "Rpb PB", "Vheld PB VSS 3.26\nRxpb PB")
+    figs, log = run_deck(tmp_path, top=inside)
+    assert figs["pb_start_mv"] == pytest.approx(40, abs=1) and "settle_err_pct" in figs, log
+    outside = stub_with(tmp_path, "Rpb PB", "Vheld PB VSS 3.24\nRxpb PB")
+    figs, log = run_deck(tmp_path, top=outside)
+    assert figs["pb_start_mv"] == pytest.approx(60, abs=1) and "settle_err_pct" not in figs, log
+
+
+def test_core_current_out_of_window_gives_no_figure(tmp_path):
+    figs, log = run_deck(tmp_path, top=stub_with(tmp_path, "I = 1.0*", "I = 0.3*"))
+    assert "settle_err_pct" not in figs, log
+    assert figs["icore_ua"] == pytest.approx(0.3 * 0.86, rel=2e-2)
+
+
+def test_vref_not_following_vrefc_gives_no_figure(tmp_path):
+    figs, log = run_deck(tmp_path, top=stub_with(tmp_path, "V = v(VREFC, VSS)", "V = v(VREFC, VSS) + 0.03"))
+    assert "settle_err_pct" not in figs, log
+    assert figs["track_mv"] == pytest.approx(30, rel=1e-2)
+
+
+def test_top_without_a_named_node_gives_no_figure(tmp_path):
+    figs, log = run_deck(tmp_path, top=stub_with(tmp_path, "Rn2 N2 n2t 1meg\nCn2 N2 VSS 1p\n", ""))
+    assert "settle_err_pct" not in figs and "n2_start_mv" not in figs, log
+    assert "non-existent node - x1.xi.n2" in log

@@ -44,17 +44,17 @@ build/signoff/alcvtref/spec/table.md after `make test`; rows not met are in sign
 | line_reg (<= 6 mV) | 0.21 to 0.26 mV | tt ff sf fs; no operating point at ss | pending |
 | psrr (>= 20 dB at 100 kHz) | 50.1 to 53.3 dB | tt ff sf; none at ss, fs | pending |
 | phase_margin (>= 50 deg, 10..100 pF) | 65.5 to 83.8 deg | tt ff sf fs; none at ss | pending |
-| startup_10us (<= 1 %) | 0 % | all but fs -40 C (false start) | pending |
+| startup_10us (<= 1 %) | 0 % | all but fs -40 C (vsum oscillates there) | pending |
 | startup_1ms (<= 1 %) | 0 % | all five, -40 and 125 C | met |
-| startup_zero (<= 1 %) | 0 % at 125 C | false start at -40 C (tt, ff, fs) | pending |
+| startup_zero (<= 1 %) | 0 % | all five corners, -40 and 125 C | met |
 | idd (<= 50 uA) | 27.7 uA | tt | met |
 | model_fit (<= 1 mV) | not built | | pending |
 
-Own rows of the design review (docs/review.md): v25_slope met (796 to 929 uV/K); vtx_loop_gain 0.22
+Own rows of the design review (doc/design_review.rst): v25_slope met (796 to 929 uV/K); vtx_loop_gain 0.22
 to 0.51 (missed at fs); x_vthn 5.9 to 7.8 mV (missed); iref_vthp 0.79 to 0.87 (missed window);
 trim_step_min met (10.6 to 14.9 ppm/C); trim_step_max 14.6 to 24.1 ppm/C (missed at ff). The
-planted fault trim_bit_swapped is caught by trim_monotonic; startup_never_injects cannot be shown
-caught while startup_zero fails on the clean design (pending).
+planted fault trim_bit_swapped is caught by trim_monotonic, and startup_never_injects by
+startup_zero (no figure from the zero state).
 
 Not built yet: the drawn core and its extraction, the Python model (row model_fit), the datasheet,
 the project's own rule scripts, and three planted faults (signoff/pending lists each).
@@ -76,9 +76,10 @@ calls `make test`; the whole `signoff run` took 9.6 minutes on 8 cores, and `.ci
                 cells/trim_gen.py; cells/alcvtref.spice is the hand-written top level
     benches/    plain ngspice decks (line, psrr, loop, startup, zerostart, idd; blocks/ for the review
                 rows) and the command benches trim.py, trimsweep.py with benches/measure.py
-    tests/      pytest of the measurement code; tests/cases (own inputs); tests/faults (planted bugs)
+    tests/      pytest of the measurement code and of zerostart's gates; tests/cases (own inputs,
+                stand-in tops); tests/faults (planted bugs)
     signoff/    alcvtref.toml, the locked alcvtref.limits.toml, pending
-    docs/       review.md (review table, plan changes), failures.md (design failures met)
+    doc/        design_review.rst (review table, plan changes), failures.md (design failures met)
 
 cells/buf.sch was first typed out during its design by a short script that is not kept, and has
 been edited by hand since; the other schematics but trim.sch are written by hand.

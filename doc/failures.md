@@ -40,14 +40,20 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
 9. **The start-up transient stopped at 8 us ("timestep too small").** Cause: the hand-over loop
    (injector, mirrors, sense copy, SEN) rang faster than ngspice could step: the injectors (W/L 1)
    swung PB and PC by volts and SEN had 5 fF. Fix: injectors at W/L 1/8 and 150 fF (CSU) on SEN.
-10. **A zero-state release at -40 C (tt) ends with VREF 307 mV away from VREFC.** Symptom found by a
-    check added to the start-up benches (VREF must follow VREFC within 20 mV at the end); before it,
-    settle_err_pct read 0.0005 % on a wrong state. Cause: not found yet (I25 does not reach the
-    triode in that state). Open: row startup_zero in signoff/pending.
+10. **A zero-state release at -40 C (tt) ended with VREF 307 mV away from VREFC.** Symptom found by
+    a check added to the start-up benches (VREF must follow VREFC within 20 mV at the end); before it,
+    settle_err_pct read 0.0005 % on a wrong state. Cause: the bench, not the start-up. `.tran ... uic`
+    does not hold `.ic` values on the kit's compiled MOS models, so PB began at 1.04 V instead of
+    VDD, and the disturbed start left vsum oscillating (VREFC 0.40 to 1.14 V, VREF averaging 0.807 V
+    behind 100 pF). Fix: zerostart runs without `uic`, so ngspice holds the `.ic` nodes for the
+    operating point and releases them, and the bench gives no figure unless its first point is the
+    zero state. From there it starts at every corner, -40 and 125 C. The oscillation itself is a
+    fault of vsum's loop and is still open (it also ends the 10 us ramp at fs, -40 C).
 11. **Bench bugs found by the measurement tests.** `reset` drops the `save` list, so the core
     current column held one value (fixed: `save` after each `reset`). A `meas ... at={expr}` inside
     `.control` is not evaluated (fixed: times computed as vectors). A `meas` at exactly t = 0 fails
     (removed). A DC sweep to 3.6 V in 0.01 V steps stops at 3.5999 (sweep to 3.61).
+    In a `let`, `<` and `>` are read as file redirection, so the vector is never made (use `lt`, `gt`).
 12. **Buffer block design (bias fixture, outside CI).** Temperature did not change inside a
     `foreach` with `option temp` (one run per temperature instead); `.param ln=` shadowed ngspice's
     log function; the first run's vectors of Tian's probe were lost with the plot (keep the plot name);
