@@ -69,7 +69,7 @@ Plan review
      - medium
      - locked row startup_zero; fault startup_never_injects
      - the fault patch run on a copy at all five corners: no figure at nine of ten points, 99.9 %
-       at ff 125 C (leakage starts it late); caught by startup_zero, listed as a fault
+       at ff 125 C (leakage starts it late); caught by startup_zero in ``.ci/run`` (faults 2 of 2)
    * - DR-9 a partial run passes a trim row
      - a sweep cut short, a code flat at a rail or a NaN slope reads as the best code
      - medium
@@ -92,7 +92,7 @@ Plan review
      - 114,000 whole-circuit points for one bench
      - low
      - samples run the procedure's code +-2 at 15 C steps
-     - whole signoff run 9.6 minutes on 8 cores (``make test``)
+     - ``.ci/run`` on a clean clone 632 s on 8 cores, the rows 546 s and the faults 78 s
    * - DR-13 slew and current
      - at the low bias end stage 2 slews at 0.06 V/us
      - medium
