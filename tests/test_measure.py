@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import kit
 import measure as m
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -572,19 +573,10 @@ def ref_slope(temps, code):
 
 def run_bench(tmp_path, bench, seed="", top=STUB):
     """Run a bench as sign-off does, at tt, 3.3 V; return (exit code, {figure: value}, stdout)."""
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    models = pdk / "models"
     init = tmp_path / "init"
-    init.mkdir(exist_ok=True)
-    (init / ".spiceinit").write_text(
-        "setcs sourcepath = ( $sourcepath %s )\n" % models
-        + "".join("osdi '%s'\n" % (pdk / "osdi" / o)
-                  for o in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
-    mos = "mos_tt_mismatch" if seed else "mos_tt"
+    kit.write_spiceinit(init)
     header = tmp_path / "header.spice"
-    header.write_text(".lib %s/cornerMOShv.lib %s\n.lib %s/cornerRES.lib res_typ\n"
-                      ".lib %s/cornerCAP.lib cap_typ\n%s.temp 27\n.param vdd=3.3\n"
-                      % (models, mos, models, models, ".option seed=%s\n" % seed if seed else ""))
+    header.write_text(kit.model_header(seed=seed))
     netlist = tmp_path / "leaf.spice"
     netlist.write_text("* leaf cells: none, the stub top holds its own\n")
     run = tmp_path / "run"

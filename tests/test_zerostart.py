@@ -1,9 +1,10 @@
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
+
+import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "zerostart.sp"
@@ -16,13 +17,8 @@ STUB_ERR_PCT = 2.0
 
 def run_deck(tmp_path, top=STUB, temp=27):
     """benches/zerostart.sp on a stand-in top at tt, 3.3 V; returns ({figure: value}, log)."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    models = kit / "models"
-    (tmp_path / ".spiceinit").write_text(
-        "".join("osdi '%s'\n" % (kit / "osdi" / o)
-                for o in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
-    header = (".lib %s/cornerMOShv.lib mos_tt\n.lib %s/cornerRES.lib res_typ\n"
-              ".lib %s/cornerCAP.lib cap_typ\n.temp %g\n.param vdd=3.3\n" % (models, models, models, temp))
+    kit.write_spiceinit(tmp_path)
+    header = kit.model_header(temp=temp)
     title, body = DECK.read_text().split("\n", 1)
     assert body.count(".include ../cells/alcvtref.spice") == 1
     assert body.count(".include icore_window.inc") == 1
