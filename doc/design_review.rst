@@ -92,7 +92,7 @@ Plan review
      - 114,000 whole-circuit points for one bench
      - low
      - samples run the procedure's code +-2 at 15 C steps
-     - ``.ci/run`` on a clean clone 632 s on 8 cores, the rows 546 s and the faults 78 s
+     - ``.ci/run`` on a clean clone 641 s on 8 cores, the rows 568 s and the faults 67 s
    * - DR-13 slew and current
      - at the low bias end stage 2 slews at 0.06 V/us
      - medium

@@ -68,8 +68,8 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 xschem and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends with one verdict line:
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`) installs what it uses and
-calls `make test`. On a clean clone with an empty HOME, `.ci/run` took 632 s on 8 cores (the rows 546 s,
-the two faults 78 s) and ended SIGNOFF OPEN (run on this machine, 2026-12-25).
+calls `make test`. On a clean clone with an empty HOME, `.ci/run` took 641 s on 8 cores (the rows 568 s,
+the two faults 67 s) and ended SIGNOFF OPEN (run on this machine, 2026-12-25).
 
 ## Tree
 
