@@ -1,4 +1,4 @@
-* Window of the extractor's current (the loop current of vtx, drain of M1Vth), shared by the benches.
+* Window of the extractor's current (the loop current of vtx, read at its PB copy in vsum, MPF), shared by the benches.
 * ityp: its typical value against temperature, from the tt schematic (dc temp sweep, code 16),
 * straight between the points below and flat beyond them. A bench accepts 0.5 to 2 times it:
 * the corners move the current by about +-40 %, a dead or half-started core by more.

@@ -16,10 +16,10 @@ Rt0 0 t0 10k
 .tran 0.5u 500u
 .control
 set num_threads=1
-save i(vdd) v(vref) v(ityp) @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]
+save i(vdd) v(vref) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 run
 meas tran isup avg i(vdd) from=400u to=500u
-meas tran icore find @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids] at=500u
+meas tran icore find @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids] at=500u
 meas tran ityp_end find v(ityp) at=500u
 let icore_ua = icore * 1e6
 let ratio = icore / ityp_end

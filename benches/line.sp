@@ -18,11 +18,11 @@ Rt0 0 t0 10k
 .nodeset v(x1.xi.xbuf.x)=0.6 v(x1.xi.xbuf.d)=0.9
 .control
 set num_threads=1
-save v(vref) v(ityp) @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]
+save v(vref) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 dc Vdd 2.99 3.61 0.01
 meas dc v30 find v(vref) at=3.0
 meas dc v36 find v(vref) at=3.6
-let icore = @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]
+let icore = @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 let ratio = icore / v(ityp)
 let icore_ua = mean(icore) * 1e6
 print icore_ua

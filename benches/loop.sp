@@ -24,9 +24,9 @@ Rt0 0 t0 10k
 .nodeset v(x1.xbuf.x)=0.6 v(x1.xbuf.d)=0.9
 .control
 set num_threads=1
-save v(vref) i(vi) v(ityp) @n.x1.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]
+save v(vref) i(vi) v(ityp) @n.x1.xsum.xmpf.nsg13_hv_pmos[ids]
 op
-let icore = @n.x1.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]
+let icore = @n.x1.xsum.xmpf.nsg13_hv_pmos[ids]
 let ratio = icore / v(ityp)
 let icore_ua = icore * 1e6
 print icore_ua

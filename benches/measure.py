@@ -27,7 +27,7 @@ SIM_GRID = GRID_5C
 
 # ---- Validity (DR-9, DR-10) ----------------------------------------------------------
 
-# Typical extractor current (drain of xvtx.xm1vth) against temperature, as (temperature C, A)
+# Typical extractor current (its copy in vsum, MPF) against temperature, as (temperature C, A)
 # points, straight between them and flat beyond the ends: the same points as the plain decks'
 # window, read from benches/icore_window.inc (one place for both). The window is 0.5..2 times
 # this at every corner: the corners move the current by about +-40 %.
@@ -60,7 +60,7 @@ TEMP_TOL_C = 1e-6
 # ---- Deck ------------------------------------------------------------------------------
 
 # cells/alcvtref.spice wraps alcvtref_open as xi, whose xcore holds xvtx
-ICORE_PROBE = "@n.xdut.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]"
+ICORE_PROBE = "@n.xdut.xi.xsum.xmpf.nsg13_hv_pmos[ids]"
 PIN_SOURCES = ("t4s", "t3s", "t2s", "t1s", "t0s")       # T4 (MSB) .. T0
 VECTORS = ("v(vref)", ICORE_PROBE) + tuple("v(%s)" % n for n in PIN_SOURCES)
 SCALE = "temp-sweep"

@@ -21,7 +21,7 @@ Rt0 0 t0 10k
 .tran 0.2u {tramp + 550u}
 .control
 set num_threads=1
-save v(vref) v(ityp) v(x1.xi.vrefc) v(trn) @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]
+save v(vref) v(ityp) v(x1.xi.vrefc) v(trn) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 run
 let nn = length(time)
 let t50 = v(trn)[0] + 50u
@@ -30,7 +30,7 @@ meas tran v50 find v(vref) at=$&t50
 meas tran vfin find v(vref) at=$&tend
 meas tran vrefc_fin find v(x1.xi.vrefc) at=$&tend
 meas tran ityp_end find v(ityp) at=$&tend
-let icore = @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids][nn-1]
+let icore = @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids][nn-1]
 let icore_ua = icore * 1e6
 let ratio = icore / ityp_end
 let track_mv = abs(vfin - vrefc_fin) * 1000

@@ -637,8 +637,8 @@ def test_trimsweep_sample_on_stub(tmp_path):
 
 
 @pytest.mark.parametrize("bench", ["trim.py", "trimsweep.py"])
-@pytest.mark.parametrize("slip", [("Bib VDD d1 I = 1.0*", "Bib VDD d1 I = 0.3*", "core current"),  # 0.3 x typical
-                                  ("xm1vth d1", "xm1 d1", "xvtx.xm1vth")])                       # no probe device
+@pytest.mark.parametrize("slip", [("Bib d1 VSS I = 1.0*", "Bib d1 VSS I = 0.3*", "core current"),  # 0.3 x typical
+                                  ("xmpf d1", "xm1 d1", "xsum.xmpf")])                       # no probe device
 def test_bench_on_broken_stub_prints_nothing(tmp_path, bench, slip):
     """A stub with its core at 0.3 x typical, or without the probe device, exits non-zero with no
     figure, saying why."""

@@ -19,15 +19,15 @@ Rt0 0 t0 10k
 .nodeset v(x1.xi.xbuf.x)=0.6 v(x1.xi.xbuf.d)=0.9
 .control
 set num_threads=1
-save v(x1.xi.vrefc) v(x1.xi.xsum.x) v(ityp) @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]
+save v(x1.xi.vrefc) v(x1.xi.xsum.x) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 dc temp 125 26 -1
 let v25 = v(x1.xi.vrefc) - v(x1.xi.xsum.x)
 meas dc v25a find v25 at=26
 meas dc v25b find v25 at=28
 meas dc v25_27 find v25 at=27
-let ratio = @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids] / v(ityp)
+let ratio = @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids] / v(ityp)
 * the window is judged over the whole sweep, 125 C down to 26 C
-let icore_ua = mean(@n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]) * 1e6
+let icore_ua = mean(@n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]) * 1e6
 print icore_ua
 if (vecmin(ratio) > 0.5) & (vecmax(ratio) < 2)
   let dv25_uv_per_k = (v25b - v25a) / 2 * 1e6

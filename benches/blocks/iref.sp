@@ -24,13 +24,13 @@ Iref gref 0 1u
 .nodeset v(x1.xi.xbuf.x)=0.6 v(x1.xi.xbuf.d)=0.9
 .control
 set num_threads=1
-save v(vdd_ic) v(x1.xi.xv25.s3) v(sref) v(gref) v(ityp) @n.x1.xi.xv25.xm3.nsg13_hv_pmos[ids] @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]
+save v(vdd_ic) v(x1.xi.xv25.s3) v(sref) v(gref) v(ityp) @n.x1.xi.xv25.xm3.nsg13_hv_pmos[ids] @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 op
 let iref_a = abs(@n.x1.xi.xv25.xm3.nsg13_hv_pmos[ids])
 let vr = v(vdd_ic) - v(x1.xi.xv25.s3)
 let vthp = v(sref) - v(gref)
-let ratio = @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids] / v(ityp)
-let icore_ua = @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids] * 1e6
+let ratio = @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids] / v(ityp)
+let icore_ua = @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids] * 1e6
 let iref_ua = iref_a * 1e6
 let vr_mv = vr * 1000
 let vthp_mv = vthp * 1000

@@ -25,15 +25,15 @@ Rt0 b0 t0 10k
 .nodeset v(x1.xi.xbuf.x)=0.6 v(x1.xi.xbuf.d)=0.9
 .control
 set num_threads=1
-save v(x1.xi.xsum.x) v(x1.xi.vthn) v(ityp) @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]
+save v(x1.xi.xsum.x) v(x1.xi.vthn) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 dc temp 125 -40 -5
 let dxall = abs(v(x1.xi.xsum.x) - v(x1.xi.vthn)) * 1000
 let nn = length(dxall)
 let dx = vector(2)
 let dx[0] = dxall[0]
 let dx[1] = dxall[nn-1]
-let ratio = @n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids] / v(ityp)
-let icore_ua = mean(@n.x1.xi.xcore.xvtx.xm1vth.nsg13_hv_nmos[ids]) * 1e6
+let ratio = @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids] / v(ityp)
+let icore_ua = mean(@n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]) * 1e6
 print icore_ua
 if (vecmin(ratio) > 0.5) & (vecmax(ratio) < 2)
   let dx_mv = vecmax(dx)

@@ -1,6 +1,6 @@
 * stub_alcvtref: stand-in for cells/alcvtref.spice in the trim benches' own tests; not the IP.
 * Same ports and the same instance paths as the top: the core-current probe at
-* xi.xcore.xvtx.xm1vth, and xi.xbuf with nodes x and d (the bench deck's .nodeset). The trim
+* xi.xsum.xmpf (vsum's copy of the extractor's PB current), and xi.xbuf with nodes x and d (the bench deck's .nodeset). The trim
 * code is read from the T pins (bit 1 above vdd/2), and
 *   Vref = 0.97 * (1 + 1e-6 * 2000 * (r(code) - r(13.4)) * (T - 27)) + 5e-7 * (T - 42.5)^2,
 *   r(x) = (250 + x) / (281 - x)  (A = B = 250, as in benches/measure.py)
@@ -9,19 +9,16 @@
 * The probe's current follows temperature: the typical points of benches/icore_window.inc,
 * 0.45, 0.86, 1.42 uA at -40, 27, 125 C, straight between them (1.0 x typical).
 * tests/test_measure.py types the same constants in.
-.subckt stub_vtx VDD VSS
-Bib VDD d1 I = 1.0*(temper < 27 ? 0.45e-6 + (temper + 40)*0.41e-6/67 : 0.86e-6 + (temper - 27)*0.56e-6/98)
-xm1vth d1 d1 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1   ; diode at the typical current: the core-current probe
-.ends stub_vtx
-.subckt stub_core VDD VSS
-xvtx VDD VSS stub_vtx
-.ends stub_core
+.subckt stub_sum VDD VSS
+Bib d1 VSS I = 1.0*(temper < 27 ? 0.45e-6 + (temper + 40)*0.41e-6/67 : 0.86e-6 + (temper - 27)*0.56e-6/98)
+xmpf d1 d1 VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1   ; diode at the typical current: the core-current probe
+.ends stub_sum
 .subckt stub_buf VDD VSS
 Rx x VSS 1meg   ; node x of the deck's .nodeset
 Rd d VSS 1meg   ; node d of the deck's .nodeset
 .ends stub_buf
 .subckt stub_open VDD VSS VREF T4 T3 T2 T1 T0
-xcore VDD VSS stub_core
+xsum VDD VSS stub_sum
 xbuf VDD VSS stub_buf
 Bcode code VSS V = 16*u(v(T4,VSS)-v(VDD,VSS)/2) + 8*u(v(T3,VSS)-v(VDD,VSS)/2)
 + + 4*u(v(T2,VSS)-v(VDD,VSS)/2) + 2*u(v(T1,VSS)-v(VDD,VSS)/2) + u(v(T0,VSS)-v(VDD,VSS)/2)

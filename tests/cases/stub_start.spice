@@ -1,19 +1,16 @@
 * stub_start: stand-in for cells/alcvtref.spice in the start-up deck's own tests; not the IP.
 * Same ports and node paths as the top: xi with PB, PC, N2, VTHN, VREFC inside, the core-current
-* probe at xi.xcore.xvtx.xm1vth. After release PB, PC, N2 and VTHN relax to their running values
+* probe at xi.xsum.xmpf (vsum's copy of the extractor's PB current). After release PB, PC, N2 and VTHN relax to their running values
 * through 1 us RC poles, and VREFC = VREF = 0.7 * (1 - exp(-t / tau)) with tau = 50 us / ln(50),
 * so VREF is 2.0 % short of its final value 50 us after release.
 * The probe's current is the typical curve of benches/icore_window.inc (1.0 x typical).
 * tests/test_zerostart.py types the same constants in.
-.subckt stub_vtx VDD VSS
-Bib VDD d1 I = 1.0*(temper < 27 ? 0.45e-6 + (temper + 40)*0.41e-6/67 : 0.86e-6 + (temper - 27)*0.56e-6/98)
-xm1vth d1 d1 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
-.ends stub_vtx
-.subckt stub_core VDD VSS
-xvtx VDD VSS stub_vtx
-.ends stub_core
+.subckt stub_sum VDD VSS
+Bib d1 VSS I = 1.0*(temper < 27 ? 0.45e-6 + (temper + 40)*0.41e-6/67 : 0.86e-6 + (temper - 27)*0.56e-6/98)
+xmpf d1 d1 VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
+.ends stub_sum
 .subckt stub_open VDD VSS VREF T4 T3 T2 T1 T0
-xcore VDD VSS stub_core
+xsum VDD VSS stub_sum
 Vpbt pbt VSS 2.4
 Rpb PB pbt 1meg
 Cpb PB VSS 1p
