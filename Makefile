@@ -10,7 +10,7 @@ CELLS := core startup v25gen vsum buf vtx trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all netlist main test pytest signoff pending trim-sch sweep-crossings clean
+.PHONY: all netlist layout rules main test pytest signoff pending trim-sch crossings clean
 all: main
 
 netlist: $(NETLISTS)
@@ -23,6 +23,23 @@ build/netlist/%.spice: cells/%.sch cells/*.sym
 
 build/netlist/core.spice: cells/vtx.sch cells/trim.sch
 
+# The core (vtx + trim) drawn from its netlist with the kit's PCells; the GDS stays in build/.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py build/netlist/core.spice
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/core.py
+	@test -s $@ || { echo "layout/core.py wrote no $@"; exit 1; }
+
+doc/core_layout.png: build/layout/core.gds layout/png.py
+	$(KLAYOUT) -rd GDS=$< -rd PNG=$@ -r layout/png.py
+
+# Own rule scripts on the drawn core: LU.b on every part of N+, and the wide-metal spacing.
+rules: build/layout/core.gds
+	python3 rules/lu_b.py $< core
+	python3 rules/metal_space.py $< core
+
 # The trim array is typed out by its generator; the committed cells/trim.sch is its output.
 trim-sch:
 	python3 cells/trim_gen.py
@@ -33,6 +50,19 @@ main: netlist
 	@echo "---- VREF against temperature, tt, schematic, at the procedure's code (T in C, VREF in V) ----"
 	@cat build/main/spec/trim/tt/trim_curve.txt
 
+# The specification's crossings, outside CI: each block's shortest bench at the three crossing
+# corners of signoff/crossings/, and the trim sweep at the two passive crossings (doc/crossings.md).
+CROSSING_CONFIG := signoff/crossings/alcvtref_crossings.toml
+CROSSING_BENCHES := vtxloop zerostart iref xvthn loop
+crossings: netlist layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner fast_hot_low,ss_bcs,ff_wcs -j 3 \
+	    --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
+	done
+	signoff sim $(CROSSING_CONFIG) trimsweep --corner ss_bcs,ff_wcs -j 2 \
+	  --out build/crossings/trimsweep 2>&1 | tee build/crossings/trimsweep.log
+
 pytest:
 	python3 -m pytest -q tests
 
@@ -40,11 +70,16 @@ pending:
 	@echo "---- signoff/pending: rows not met yet and parts not built yet ----"
 	@cat signoff/pending
 
-# CI: netlists, the project's own tests, then the whole sign-off; fails on SIGNOFF FAIL or ERROR.
-test: netlist pytest
+# CI: netlists and layout, the project's own tests and rule scripts, then the sign-off of every
+# configuration in signoff/; fails on SIGNOFF FAIL or ERROR.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: netlist layout pytest rules
 	@$(MAKE) --no-print-directory pending
-	signoff run -j $(SIGNOFF_JOBS) signoff/alcvtref.toml 2>&1 | tee build/signoff-alcvtref.log; \
-	  tail -n 1 build/signoff-alcvtref.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 
 clean:
 	rm -rf build

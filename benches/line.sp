@@ -13,13 +13,15 @@ Rt2 0 t2 10k
 Rt1 0 t1 10k
 Rt0 0 t0 10k
 .options method=gear reltol=1e-4 rshunt=1e12
-* Initial guesses for the buffer's first-stage nodes (Newton gets lost there at a cold start;
-* the solution does not depend on them).
-.nodeset v(x1.xi.xbuf.x)=0.6 v(x1.xi.xbuf.d)=0.9
+* Initial guesses for the buffer's first-stage nodes and its output. From a cold start Newton begins
+* with the follower's feedback input at 0 V, the loop railed and the cascode nodes between off devices
+* free to run away (the kit's PSP has no voltage limiting); the solution does not depend on them.
+.nodeset v(x1.xi.xbuf.x)=0.6 v(x1.xi.xbuf.d)=0.9 v(vref)=0.7
 .control
 set num_threads=1
 save v(vref) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
-dc Vdd 2.99 3.61 0.01
+* swept down: the first point at 3.61 V converged at every corner, the one at 2.99 V not at ff
+dc Vdd 3.61 2.99 -0.01
 meas dc v30 find v(vref) at=3.0
 meas dc v36 find v(vref) at=3.6
 let icore = @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]

@@ -19,9 +19,10 @@ Rt2 0 t2 10k
 Rt1 0 t1 10k
 Rt0 0 t0 10k
 .options method=gear reltol=1e-4 rshunt=1e12
-* Initial guesses for the buffer's first-stage nodes (Newton gets lost there at a cold start;
-* the solution does not depend on them).
-.nodeset v(x1.xbuf.x)=0.6 v(x1.xbuf.d)=0.9
+* Initial guesses for the buffer's first-stage nodes and its output. From a cold start Newton begins
+* with the follower's feedback input at 0 V, the loop railed and the cascode nodes between off devices
+* free to run away (the kit's PSP has no voltage limiting); the solution does not depend on them.
+.nodeset v(x1.xbuf.x)=0.6 v(x1.xbuf.d)=0.9 v(vref)=0.7
 .control
 set num_threads=1
 save v(vref) i(vi) v(ityp) @n.x1.xsum.xmpf.nsg13_hv_pmos[ids]

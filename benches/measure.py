@@ -8,9 +8,8 @@ from pathlib import Path
 
 # ---- Trim mirror and procedure (architecture.md, trim; DR-11) ---------------------------
 
-A = 250                 # output-side unit widths of the I25 mirror (cells/trim_gen.py)
-B = 250                 # diode-side unit widths (cells/trim_gen.py)
-CODE_MAX = 31           # 5-bit binary-weighted trim
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cells"))
+from trim_gen import A, B, P, Q, CODE_MAX  # noqa: E402  mirror law r(x) = (A + P x)/(B + Q x)
 CODES = tuple(range(CODE_MAX + 1))
 T1 = -40.0              # production trim temperatures, C
 T2 = 125.0
@@ -51,7 +50,8 @@ def read_icore_points(text):
 
 
 ICORE_WINDOW = (0.5, 2.0)   # times typical
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CORNERS = ("tt", "ss", "ff", "sf", "fs",
+           "fast_hot_low", "ss_bcs", "ff_wcs")      # the locked corners and the crossings
 RAIL_MARGIN_V = 0.1         # VREF within this of 0 or of vdd is at a rail
 FLAT_PP_V = 1e-6            # VREF moving less than this over temperature is flat
 PIN_TOL_V = 1e-3            # trim pin source against vdd * bit
@@ -115,13 +115,13 @@ def _finite(values, what):
 
 
 def ratio(x):
-    """r(x) = (A + x) / (B + 31 - x)."""
-    return (A + x) / (B + CODE_MAX - x)
+    """r(x) = (A + P x) / (B + Q x)."""
+    return (A + P * x) / (B + Q * x)
 
 
 def code_of_ratio(r):
-    """x with r(x) = r: x = (r (B + 31) - A) / (1 + r)."""
-    return (r * (B + CODE_MAX) - A) / (1.0 + r)
+    """x with r(x) = r: x = (r B - A) / (P - Q r)."""
+    return (r * B - A) / (P - Q * r)
 
 
 def bits(code):

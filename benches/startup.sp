@@ -2,6 +2,8 @@
 * The trim pins are tied to the ramping supply or to ground through 10 kohm, as on the chip.
 * Final value: VREF 500 us later, when every node has settled. A final state in which the
 * buffer does not follow its input (|VREF - VREFC| of 20 mV or more) is no start: no figure.
+* Nor is an end in which VREFC or X still moves by 1 mV or more peak to peak over the last 50 us:
+* a limit cycle in vsum hides behind the buffer and its 100 pF.
 .include ../cells/alcvtref.spice
 .include icore_window.inc
 .param tramp=10u
@@ -21,7 +23,7 @@ Rt0 0 t0 10k
 .tran 0.2u {tramp + 550u}
 .control
 set num_threads=1
-save v(vref) v(ityp) v(x1.xi.vrefc) v(trn) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
+save v(vref) v(ityp) v(x1.xi.vrefc) v(x1.xi.xsum.x) v(trn) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 run
 let nn = length(time)
 let t50 = v(trn)[0] + 50u
@@ -30,16 +32,21 @@ meas tran v50 find v(vref) at=$&t50
 meas tran vfin find v(vref) at=$&tend
 meas tran vrefc_fin find v(x1.xi.vrefc) at=$&tend
 meas tran ityp_end find v(ityp) at=$&tend
+let tquiet = tend - 50u
+meas tran vrefc_pp pp v(x1.xi.vrefc) from=$&tquiet to=$&tend
+meas tran x_pp pp v(x1.xi.xsum.x) from=$&tquiet to=$&tend
+let vrefc_pp_mv = vrefc_pp * 1000
+let x_pp_mv = x_pp * 1000
 let icore = @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids][nn-1]
 let icore_ua = icore * 1e6
 let ratio = icore / ityp_end
 let track_mv = abs(vfin - vrefc_fin) * 1000
-print icore_ua vfin track_mv
-if (ratio > 0.5) & (ratio < 2) & (track_mv < 20)
+print icore_ua vfin track_mv vrefc_pp_mv x_pp_mv
+if (ratio > 0.5) & (ratio < 2) & (track_mv < 20) & (vrefc_pp_mv < 1) & (x_pp_mv < 1)
   let settle_err_pct = abs(v50 - vfin) / vfin * 100
   print settle_err_pct
 else
-  echo "core current out of its window, or VREF not following VREFC: no figure"
+  echo "core current out of its window, VREF not following VREFC, or VREFC or X not quiet: no figure"
 end
 .endc
 .end

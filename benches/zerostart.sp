@@ -4,7 +4,8 @@
 * No uic: with the kit's compiled MOS models uic does not hold the .ic values (PB started at
 * 1.04 V). Without it the operating point is solved with the .ic nodes held, then released.
 * No figure unless the first point is that state (PB, PC within 50 mV of VDD; N2, VTHN under
-* 50 mV), or when the buffer does not follow VREFC at the end (20 mV or more apart).
+* 50 mV), or when the buffer does not follow VREFC at the end (20 mV or more apart), or when
+* VREFC or X moves by 1 mV or more peak to peak over the last 50 us (a limit cycle in vsum).
 .include ../cells/alcvtref.spice
 .include icore_window.inc
 Vdd vdd 0 {vdd}
@@ -21,13 +22,17 @@ Rt0 0 t0 10k
 .tran 0.2u 550u
 .control
 set num_threads=1
-save v(vref) v(ityp) v(vdd_ic) v(x1.xi.pb) v(x1.xi.pc) v(x1.xi.n2) v(x1.xi.vthn) v(x1.xi.vrefc) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
+save v(vref) v(ityp) v(vdd_ic) v(x1.xi.pb) v(x1.xi.pc) v(x1.xi.n2) v(x1.xi.vthn) v(x1.xi.vrefc) v(x1.xi.xsum.x) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 run
 meas tran v50 find v(vref) at=50u
 meas tran vfin find v(vref) at=550u
 meas tran vrefc_fin find v(x1.xi.vrefc) at=550u
 meas tran icore find @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids] at=550u
 meas tran ityp_end find v(ityp) at=550u
+meas tran vrefc_pp pp v(x1.xi.vrefc) from=500u to=550u
+meas tran x_pp pp v(x1.xi.xsum.x) from=500u to=550u
+let vrefc_pp_mv = vrefc_pp * 1000
+let x_pp_mv = x_pp * 1000
 let icore_ua = icore * 1e6
 let ratio = icore / ityp_end
 
@@ -40,15 +45,15 @@ let zero_ok = (abs(pb_start_mv) lt 50) & (abs(pc_start_mv) lt 50) & (abs(n2_star
 print pb_start_mv pc_start_mv n2_start_mv vthn_start_mv
 
 let track_mv = abs(vfin - vrefc_fin) * 1000
-print icore_ua vfin track_mv
+print icore_ua vfin track_mv vrefc_pp_mv x_pp_mv
 if zero_ok = 0
   echo "the first point is not the zero-current state: no figure"
 end
-if zero_ok & (ratio > 0.5) & (ratio < 2) & (track_mv < 20)
+if zero_ok & (ratio > 0.5) & (ratio < 2) & (track_mv < 20) & (vrefc_pp_mv < 1) & (x_pp_mv < 1)
   let settle_err_pct = abs(v50 - vfin) / vfin * 100
   print settle_err_pct
 else
-  echo "core current out of its window, or VREF not following VREFC: no figure"
+  echo "core current out of its window, VREF not following VREFC, or VREFC or X not quiet: no figure"
 end
 .endc
 .end

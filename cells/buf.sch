@@ -26,36 +26,66 @@ C {lab_pin.sym} -20 -440 0 0 {name=l6 lab=PC}
 C {lab_pin.sym} 20 -470 0 1 {name=l7 lab=nt1}
 C {lab_pin.sym} 20 -440 0 1 {name=l8 lab=VDD}
 T {MT2 w=4u l=1u ng=1: the core's cascode on PC: tail current holds against VDD (psrr); Vds 0.13 V above Vdsat at ss, 1.5 uA, VINP 1.2 V} 90 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 40 0 0 {name=M1 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l13 lab=X}
-C {lab_pin.sym} -20 40 0 0 {name=l14 lab=INP}
-C {lab_pin.sym} 20 10 0 1 {name=l15 lab=T}
-C {lab_pin.sym} 20 40 0 1 {name=l16 lab=T}
-T {M1 w=2u l=20u: W/L 0.1 at 0.8 uA, Vov 0.5 V: gm1 about 3 uS, so Cc is 3 pF for a 100 kHz GBW (a resistor-degenerated pair did the same but its poly resistors stalled the DC solve); body at the shared source T} 90 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M2 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l17 lab=D}
-C {lab_pin.sym} -20 200 0 0 {name=l18 lab=INN}
-C {lab_pin.sym} 20 170 0 1 {name=l19 lab=T}
-C {lab_pin.sym} 20 200 0 1 {name=l20 lab=T}
-T {M2 w=2u l=20u: matched to M1 (same well, common centroid); INN takes OUT: the gate draws no DC current} 90 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 360 0 0 {name=M3 l=30u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l21 lab=D}
-C {lab_pin.sym} -20 360 0 0 {name=l22 lab=D}
-C {lab_pin.sym} 20 390 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 20 360 0 1 {name=l24 lab=VSS}
-T {M3 w=6u l=30u ng=1: W/L 0.2: Vov 0.2 V keeps gm3 low, since load mismatch reaches the input as dVth x gm3/gm1; 180 um2: offset sigma 1.4 mV (20 seeds, tt)} 90 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M4 l=30u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l25 lab=X}
-C {lab_pin.sym} -20 520 0 0 {name=l26 lab=D}
-C {lab_pin.sym} 20 550 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 20 520 0 1 {name=l28 lab=VSS}
-T {M4 w=6u l=30u ng=1: matched to M3; long L: high first-stage gain, systematic offset (VD - VX)/A1 under 1 mV; mirror pole (about 1 MHz) costs 3 deg of PM} 90 500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 680 0 0 {name=M5 l=1u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 40 0 0 {name=M1A l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l901 lab=M1S}
+C {lab_pin.sym} -20 40 0 0 {name=l902 lab=INP}
+C {lab_pin.sym} 20 10 0 1 {name=l903 lab=T}
+C {lab_pin.sym} 20 40 0 1 {name=l904 lab=T}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 40 0 0 {name=M1B l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 70 0 1 {name=l905 lab=X}
+C {lab_pin.sym} 280 40 0 0 {name=l906 lab=INP}
+C {lab_pin.sym} 320 10 0 1 {name=l907 lab=M1S}
+C {lab_pin.sym} 320 40 0 1 {name=l908 lab=T}
+T {M1A, M1B w=2u l=10u in series (L 20u): W/L 0.1 at 0.8 uA, Vov 0.5 V: gm1 about 3 uS, so Cc is 3 pF for a 100 kHz GBW (a resistor-degenerated pair did the same but its poly resistors stalled the DC solve); bodies at the shared source T} 390 20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M2A l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l909 lab=M2S}
+C {lab_pin.sym} -20 200 0 0 {name=l910 lab=INN}
+C {lab_pin.sym} 20 170 0 1 {name=l911 lab=T}
+C {lab_pin.sym} 20 200 0 1 {name=l912 lab=T}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=M2B l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 230 0 1 {name=l913 lab=D}
+C {lab_pin.sym} 280 200 0 0 {name=l914 lab=INN}
+C {lab_pin.sym} 320 170 0 1 {name=l915 lab=M2S}
+C {lab_pin.sym} 320 200 0 1 {name=l916 lab=T}
+T {M2A, M2B: matched to M1A, M1B (same well, common centroid); INN takes OUT: the gate draws no DC current} 390 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 360 0 0 {name=M3A l=10u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 390 0 1 {name=l917 lab=M3S1}
+C {lab_pin.sym} -20 360 0 0 {name=l918 lab=D}
+C {lab_pin.sym} 20 330 0 1 {name=l919 lab=D}
+C {lab_pin.sym} 20 360 0 1 {name=l920 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 360 0 0 {name=M3B l=10u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 390 0 1 {name=l921 lab=M3S2}
+C {lab_pin.sym} 280 360 0 0 {name=l922 lab=D}
+C {lab_pin.sym} 320 330 0 1 {name=l923 lab=M3S1}
+C {lab_pin.sym} 320 360 0 1 {name=l924 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 360 0 0 {name=M3C l=10u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 390 0 1 {name=l925 lab=VSS}
+C {lab_pin.sym} 580 360 0 0 {name=l926 lab=D}
+C {lab_pin.sym} 620 330 0 1 {name=l927 lab=M3S2}
+C {lab_pin.sym} 620 360 0 1 {name=l928 lab=VSS}
+T {M3A-C w=6u l=10u in series (L 30u): W/L 0.2: Vov 0.2 V keeps gm3 low, since load mismatch reaches the input as dVth x gm3/gm1; 180 um2: offset sigma 1.4 mV (20 seeds, tt)} 690 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M4A l=10u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 550 0 1 {name=l929 lab=M4S1}
+C {lab_pin.sym} -20 520 0 0 {name=l930 lab=D}
+C {lab_pin.sym} 20 490 0 1 {name=l931 lab=X}
+C {lab_pin.sym} 20 520 0 1 {name=l932 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 520 0 0 {name=M4B l=10u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 550 0 1 {name=l933 lab=M4S2}
+C {lab_pin.sym} 280 520 0 0 {name=l934 lab=D}
+C {lab_pin.sym} 320 490 0 1 {name=l935 lab=M4S1}
+C {lab_pin.sym} 320 520 0 1 {name=l936 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 0 0 {name=M4C l=10u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 550 0 1 {name=l937 lab=VSS}
+C {lab_pin.sym} 580 520 0 0 {name=l938 lab=D}
+C {lab_pin.sym} 620 490 0 1 {name=l939 lab=M4S2}
+C {lab_pin.sym} 620 520 0 1 {name=l940 lab=VSS}
+T {M4A-C: matched to M3A-C, segments in the same order; long L: high first-stage gain, systematic offset (VD - VX)/A1 under 1 mV; mirror pole (about 1 MHz) costs 3 deg of PM} 690 500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 680 0 0 {name=M5 l=1u w=112u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 650 0 1 {name=l29 lab=OUT}
 C {lab_pin.sym} -20 680 0 0 {name=l30 lab=X}
 C {lab_pin.sym} 20 710 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 680 0 1 {name=l32 lab=VSS}
-T {M5 w=112u l=1u ng=8: W/L 112 at 10.5 uA: weak inversion, gm5 = 240 uS at tt, 120 uS at ff 0.9 uA: p2 = gm5/(2 pi CL) >= 2 GBW at 100 pF} 90 660 0 0 0.25 0.25 {}
+T {M5 w=112u l=1u ng=14 (8u a finger): W/L 112 at 10.5 uA: weak inversion, gm5 = 240 uS at tt, 120 uS at ff 0.9 uA: p2 = gm5/(2 pi CL) >= 2 GBW at 100 pF} 90 660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 840 0 0 {name=M6 l=4u w=28u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l33 lab=n6}
 C {lab_pin.sym} -20 840 0 0 {name=l34 lab=PB}

@@ -30,14 +30,14 @@ C {lab_pin.sym} -20 400 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VSS}
 T {MNB: turnaround diode for the stack bias} -40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=MS1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=MS1 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 340 0 0 0 {name=l14 lab=G1}
 C {lab_pin.sym} 380 30 0 1 {name=l15 lab=G1}
 C {lab_pin.sym} 380 0 0 1 {name=l16 lab=VDD}
 T {MS1: stack diode in its own well (body at source):
 W/L 10 at 0.43 uA (tt, 27 C) keeps Vov far below |Vthp|} 320 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 200 0 0 {name=MS2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 200 0 0 {name=MS2 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 170 0 1 {name=l17 lab=G1}
 C {lab_pin.sym} 340 200 0 0 {name=l18 lab=G2}
 C {lab_pin.sym} 380 230 0 1 {name=l19 lab=G2}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 720 -30 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 720 30 0 0 {name=l26 lab=S3}
 T {R3: Iref = (|Vthp| + 2Vov - Vov3)/R, 375 kohm: 1.54 uA at tt, 27 C
 (bench iref); rppd for its +-10 % corner} 680 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 200 0 0 {name=M3 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 200 0 0 {name=M3 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 170 0 1 {name=l27 lab=S3}
 C {lab_pin.sym} 700 200 0 0 {name=l28 lab=G2}
 C {lab_pin.sym} 740 230 0 1 {name=l29 lab=NI}

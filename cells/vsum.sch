@@ -24,13 +24,18 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=PC}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=DF}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VDD}
 T {MPFC: cascode} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MF l=16u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MF1 l=8u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l9 lab=DF}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=N2}
-C {lab_pin.sym} 20 430 0 1 {name=l11 lab=X}
+C {lab_pin.sym} 20 430 0 1 {name=l11 lab=F1}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VSS}
-T {MF: replica follower, M1A's W/L
+T {MF1, MF2: replica follower, M1A's two segments
 at M1A's current, so X = VTHN} -40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 400 0 0 {name=MF2 l=8u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 370 0 1 {name=l49 lab=F1}
+C {lab_pin.sym} -220 400 0 0 {name=l50 lab=N2}
+C {lab_pin.sym} -180 430 0 1 {name=l51 lab=X}
+C {lab_pin.sym} -180 400 0 1 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MSH l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=X}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=DF}
@@ -38,11 +43,16 @@ C {lab_pin.sym} 20 630 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=VSS}
 T {MSH: flipped-follower shunt, sinks the network currents
 at X, so MF's current never changes with code or T} -40 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CDF model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 370 0 0 {name=l17 lab=DF}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CDF model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 370 0 0 {name=l17 lab=DZ}
 C {lab_pin.sym} 300 430 0 0 {name=l18 lab=VSS}
-T {CDF: 37 fF, dominant pole of
-the flipped follower's loop} 400 390 0 0 0.2 0.2 {}
+T {CDF: 1.35 pF, dominant pole of the flipped
+follower's loop, well below the pole at X} 400 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RZ w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 570 0 0 {name=l53 lab=DF}
+C {lab_pin.sym} 300 630 0 0 {name=l54 lab=DZ}
+T {RZ: 40 kohm, the zero that cancels X's pole;
+below 1/gm of MSH, so the loop gain above it stays under 1} 400 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=MPGD l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 460 0 0 0 {name=l20 lab=IGP}
@@ -81,13 +91,19 @@ C {lab_pin.sym} 860 600 0 1 {name=l40 lab=VSS}
 T {MD: diode on X (same source and body as MT, so the body effect cancels);
 W/L 1 at 1.6 uA adds an overdrive rising with T (about 16 % of MT's, a design estimate),
 which takes V25's rise from T^1.65 to T^1.47 and matches Vthn's bow (DR-15)} 800 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 400 0 0 {name=MT l=13u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 400 0 0 {name=MT1 l=6.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 370 0 1 {name=l41 lab=VREFC}
 C {lab_pin.sym} 1220 400 0 0 {name=l42 lab=G25}
-C {lab_pin.sym} 1260 430 0 1 {name=l43 lab=X}
+C {lab_pin.sym} 1260 430 0 1 {name=l43 lab=T1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 400 0 0 {name=MT2 l=6.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 370 0 1 {name=l55 lab=T1}
+C {lab_pin.sym} 1420 400 0 0 {name=l56 lab=G25}
+C {lab_pin.sym} 1460 430 0 1 {name=l57 lab=X}
+C {lab_pin.sym} 1460 400 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1260 400 0 1 {name=l44 lab=VSS}
 T {MT: triode: V25 = 0.18 V at 27 C, code 16, rising +0.85 mV/K (bench dv25)
-to cancel Vthn's fall; L=13u sets that size (V25 ~ L / (beta Vgt))} 1200 450 0 0 0.2 0.2 {}
+to cancel Vthn's fall; L=13u sets that size (V25 ~ L / (beta Vgt)),
+as two 6.5 um segments MT1, MT2 with tied gates (model range)} 1200 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1640 0 0 0 {name=CX model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1640 -30 0 0 {name=l45 lab=X}
 C {lab_pin.sym} 1640 30 0 0 {name=l46 lab=VSS}

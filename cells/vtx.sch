@@ -26,20 +26,25 @@ C {lab_pin.sym} 20 230 0 1 {name=l7 lab=PB}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VDD}
 T {MPRC: low-voltage cascode, Vov 0.1 V keeps the
 unit 0.5 V in saturation; PB is its drain (wide swing)} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M1VTH l=2u w=60u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M1VTH l=2u w=120u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l9 lab=DV}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=VTHN}
-C {lab_pin.sym} 20 430 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 430 0 1 {name=l11 lab=SV}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 300 0 0 {name=MCV l=1u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RSV w=0.5e-6 l=58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l63 lab=SV}
+C {lab_pin.sym} 0 630 0 0 {name=l64 lab=VSS}
+T {RSV: 30 kohm source degeneration: holds the loop's current
+gain at 0.4 or less (fs) with M1A at 5.7:1 as two 8 um segments} -40 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 300 0 0 {name=MCV l=1u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 270 0 1 {name=l91 lab=PB}
 C {lab_pin.sym} -220 300 0 0 {name=l92 lab=N2}
 C {lab_pin.sym} -180 330 0 1 {name=l93 lab=DV}
 C {lab_pin.sym} -180 300 0 1 {name=l94 lab=VSS}
 T {MCV: cascode on N2 holds M1VTH's drain at
-N2 - Vgs = 0.9 V whatever VDD (line: M1VTH is short)} -440 350 0 0 0.2 0.2 {}
-T {M1VTH: W/L 30 sets the loop current,
-0.8 uA at Vgs = VTHN (tt, 27 C)} -40 450 0 0 0.2 0.2 {}
+N2 - Vgs = 0.9 V whatever VDD (line: M1VTH is short); 4 fingers of 6 um} -440 350 0 0 0.2 0.2 {}
+T {M1VTH: W/L 60 with RSV sets the loop current,
+0.84 uA at tt, 27 C; 16 fingers of 7.5 um} -40 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=MPB l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 340 0 0 0 {name=l14 lab=PB}
@@ -66,8 +71,15 @@ C {lab_pin.sym} 340 600 0 0 {name=l26 lab=N1}
 C {lab_pin.sym} 380 630 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 380 600 0 1 {name=l28 lab=VSS}
 T {M1B: stack diode, equal to M2B} 320 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=M1A l=16u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 370 0 1 {name=l29 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 200 0 0 {name=M1A1 l=8u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 170 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 700 200 0 0 {name=l60 lab=N2}
+C {lab_pin.sym} 740 230 0 1 {name=l61 lab=A1}
+C {lab_pin.sym} 740 200 0 1 {name=l62 lab=VSS}
+T {M1A1, M1A2: the follower M1A as two equal 8 um
+segments with tied gates (model range ends at L 10 um)} 680 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=M1A2 l=8u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 370 0 1 {name=l29 lab=A1}
 C {lab_pin.sym} 700 400 0 0 {name=l30 lab=N2}
 C {lab_pin.sym} 740 430 0 1 {name=l31 lab=VTHN}
 C {lab_pin.sym} 740 400 0 1 {name=l32 lab=VSS}
@@ -94,32 +106,15 @@ C {lab_pin.sym} 1060 600 0 0 {name=l42 lab=N1}
 C {lab_pin.sym} 1100 630 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1100 600 0 1 {name=l44 lab=VSS}
 T {MS2: cascode-bias sink, a copy of M1B} 1040 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 400 0 0 {name=MSEN l=2u w=60u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 400 0 0 {name=MSEN l=2u w=120u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 1 {name=l45 lab=SEN}
 C {lab_pin.sym} 1420 400 0 0 {name=l46 lab=VTHN}
-C {lab_pin.sym} 1460 430 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1460 430 0 1 {name=l47 lab=SS}
+C {sg13g2_pr/rppd.sym} 1440 600 0 0 {name=RSS w=0.5e-6 l=58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 570 0 0 {name=l65 lab=SS}
+C {lab_pin.sym} 1440 630 0 0 {name=l66 lab=VSS}
+T {RSS: as RSV} 1500 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 400 0 1 {name=l48 lab=VSS}
 T {MSEN: start-up sense, a full copy of M1VTH: conducts only
-when the NMOS side does, and sinks 2.5x the pull-up at -40 C} 1400 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CPB model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l49 lab=PB}
-C {lab_pin.sym} 1800 30 0 0 {name=l50 lab=VSS}
-T {CPB: wire load, PB runs to every block,
-about 200 um} 1900 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 150 0 0 {name=CPC model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 120 0 0 {name=l51 lab=PC}
-C {lab_pin.sym} 1800 180 0 0 {name=l52 lab=VSS}
-T {CPC: wire load, PC runs to every block,
-about 200 um} 1900 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 300 0 0 {name=CN2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1800 270 0 0 {name=l53 lab=N2}
-C {lab_pin.sym} 1800 330 0 0 {name=l54 lab=VSS}
-T {CN2: wire load, N2 to vsum, about 80 um} 1900 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 450 0 0 {name=CVT model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 420 0 0 {name=l55 lab=VTHN}
-C {lab_pin.sym} 1800 480 0 0 {name=l56 lab=VSS}
-T {CVT: wire load, inside the core} 1900 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=CSEN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 570 0 0 {name=l57 lab=SEN}
-C {lab_pin.sym} 1800 630 0 0 {name=l58 lab=VSS}
-T {CSEN: wire load, SEN to startup, about 50 um} 1900 590 0 0 0.2 0.2 {}
+when the NMOS side does, and sinks 2.5x the pull-up at -40 C; fingers
+and degeneration as M1VTH} 1400 450 0 0 0.2 0.2 {}

@@ -50,11 +50,11 @@ def wrdata_text(sw):
 # ---- Equations ---------------------------------------------------------------------------
 
 def test_ratio_and_its_inverse():
-    """r(x) = (250 + x)/(281 - x) at the ends and mid-code, and code_of_ratio undoes it."""
-    assert (m.A, m.B) == (250, 250)
-    assert m.ratio(0) == pytest.approx(250 / 281, rel=1e-12)
-    assert m.ratio(31) == pytest.approx(281 / 250, rel=1e-12)
-    assert m.ratio(16) == pytest.approx(266 / 265, rel=1e-12)
+    """r(x) = (236 + 3x)/(262 + x) at the ends and mid-code, and code_of_ratio undoes it."""
+    assert (m.A, m.B, m.P, m.Q) == (236, 262, 3, 1)
+    assert m.ratio(0) == pytest.approx(236 / 262, rel=1e-12)
+    assert m.ratio(31) == pytest.approx(329 / 293, rel=1e-12)
+    assert m.ratio(16) == pytest.approx(284 / 278, rel=1e-12)
     for x in (0, 7.25, 13.4, 31):
         assert m.code_of_ratio(m.ratio(x)) == pytest.approx(x, abs=1e-9)
 
@@ -91,21 +91,22 @@ def test_solver_returns_the_known_code():
 
 
 def test_solver_with_codes_swapped_answers_differently():
-    """The same slopes fed for codes 31 and 0 give r* = r(0) + r(31) - r(13.4): x* 19.34, code 19."""
+    """The same slopes fed for codes 31 and 0 give r* = r(0) + r(31) - r(13.4): x* 15.88, code 16."""
     b = 1e-4
     s0, s31 = b * (m.ratio(0) - m.ratio(13.4)), b * (m.ratio(31) - m.ratio(13.4))
     x, code = m.solve_code(s31, s0)
     assert x == pytest.approx(m.code_of_ratio(m.ratio(0) + m.ratio(31) - m.ratio(13.4)), abs=1e-9)
-    assert x == pytest.approx(19.3431, abs=1e-4)
-    assert code == 19
+    assert x == pytest.approx(15.8796, abs=1e-4)
+    assert code == 16
 
 
 def test_solver_clamps_both_ends_and_rounds_halves_up():
     """A target past code 31 gives 31, one below code 0 gives 0 (unclamped kept); 13.5 rounds to 14."""
     b = 1e-4
-    for xt, want in ((36.0, 31), (-5.0, 0), (13.5, 14)):
+    for xt, want in ((36.0, 31), (-5.0, 0), (13.6, 14), (13.4, 13)):
         x, code = m.solve_code(b * (m.ratio(0) - m.ratio(xt)), b * (m.ratio(31) - m.ratio(xt)))
         assert (x, code) == (pytest.approx(xt, abs=1e-9), want)
+    assert (m.clamp_round(13.5), m.clamp_round(13.49), m.clamp_round(31.6), m.clamp_round(-0.6)) == (14, 13, 31, 0)
 
 
 @pytest.mark.parametrize("s0,s31", [(1e-5, 1e-5), (float("nan"), 1e-5), (-1e-5, float("inf")),
@@ -556,8 +557,8 @@ STUB_V0, STUB_G, STUB_X, STUB_K = 0.97, 2000.0, 13.4, 5e-7
 
 
 def stub_vref(t, code):
-    r = (250 + code) / (281 - code)
-    return STUB_V0 * (1 + 1e-6 * STUB_G * (r - (250 + STUB_X) / (281 - STUB_X)) * (t - 27)) \
+    r = (236 + 3 * code) / (262 + code)
+    return STUB_V0 * (1 + 1e-6 * STUB_G * (r - (236 + 3 * STUB_X) / (262 + STUB_X)) * (t - 27)) \
         + STUB_K * (t - 42.5) ** 2
 
 

@@ -88,3 +88,20 @@ def test_top_without_a_named_node_gives_no_figure(tmp_path):
     figs, log = run_deck(tmp_path, top=stub_with(tmp_path, "Rn2 N2 n2t 1meg\nCn2 N2 VSS 1p\n", ""))
     assert "settle_err_pct" not in figs and "n2_start_mv" not in figs, log
     assert "non-existent node - x1.xi.n2" in log
+
+
+@pytest.mark.parametrize("node, amplitude_mv, quiet", [("VREFC", 1.0, False), ("VREFC", 0.4, True),
+                                                       ("X", 1.0, False), ("X", 0.4, True)])
+def test_a_ringing_node_at_the_end_gives_no_figure(tmp_path, node, amplitude_mv, quiet):
+    """A 1 mV sine (2 mV peak to peak) on VREFC or X over the last 50 us hides behind the buffer's
+    load; 0.4 mV (0.8 mV peak to peak) is under the 1 mV bar."""
+    ring = "%g*sin(2*3.14159*200k*time)*(time > 490u)" % (amplitude_mv * 1e-3)
+    if node == "VREFC":
+        top = stub_with(tmp_path, "V = 0.7*(1 - exp(-time/12.7811e-6))",
+                        "V = 0.7*(1 - exp(-time/12.7811e-6)) + " + ring)
+    else:
+        top = stub_with(tmp_path, "Vx X VSS 0.7", "Bx X VSS V = 0.7 + " + ring)
+    figs, log = run_deck(tmp_path, top=top)
+    key = "vrefc_pp_mv" if node == "VREFC" else "x_pp_mv"
+    assert figs[key] == pytest.approx(2 * amplitude_mv, rel=5e-2), log
+    assert ("settle_err_pct" in figs) == quiet, log

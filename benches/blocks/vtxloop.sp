@@ -2,11 +2,18 @@
 * The mirror gate PB is held by a source Vpb and swept: the diode-side PMOS MPR then carries the
 * loop's input current Iin, every PB copy follows it, and M1Vth returns Iout = f(VTHN(Iin)).
 * (swept from 1.8 V to 3.0 V: the whole range at every corner.) Where Iin = Iout the loop closes; its gain there is dIout/dIin = (dIout/dVpb) / (dIin/dVpb).
+* The core is drawn and extracted, so nothing inside it is probed: Iin is read from a copy of MPR and
+* MPRC (same sizes, same gates, drain held at PB's voltage), and Iin - Iout is the current that Vpb
+* takes from PB, where MPRC delivers Iin and MCV draws Iout.
 .include ../../cells/alcvtref.spice
 Vdd vdd 0 {vdd}
 Vpb pb 0 2.4
 X1 vdd 0 pb pc n2 vthn sen iref i25 t4 t3 t2 t1 t0 core
 Xsu vdd 0 pb pc sen startup
+XMCOPY ccopy pb vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMCOPYC dcopy pc ccopy vdd sg13_hv_pmos w=4u l=1u ng=1 m=1
+Ecopy hold 0 pb 0 1
+Vcopy dcopy hold 0
 * the trim's diode side carries the typical Iref; its output into the triode's typical load
 Iref iref 0 1.6u
 Rload i25 0 400k
@@ -19,11 +26,11 @@ Rt0 0 t0 10k
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save @n.x1.xvtx.xm1vth.nsg13_hv_nmos[ids] @n.x1.xvtx.xmpr.nsg13_hv_pmos[ids]
+save i(vcopy) i(vpb)
 dc Vpb 1.8 3.0 0.002
-let iout = abs(@n.x1.xvtx.xm1vth.nsg13_hv_nmos[ids])
-let iin = abs(@n.x1.xvtx.xmpr.nsg13_hv_pmos[ids])
-let excess = iin - iout
+let iin = i(vcopy)
+let excess = i(vpb)
+let iout = iin - excess
 let gain = deriv(iout) / deriv(iin)
 meas dc vclose when excess = 0 cross=1
 meas dc icore find iout when excess = 0 cross=1

@@ -3,8 +3,8 @@
 * xi.xsum.xmpf (vsum's copy of the extractor's PB current), and xi.xbuf with nodes x and d (the bench deck's .nodeset). The trim
 * code is read from the T pins (bit 1 above vdd/2), and
 *   Vref = 0.97 * (1 + 1e-6 * 2000 * (r(code) - r(13.4)) * (T - 27)) + 5e-7 * (T - 42.5)^2,
-*   r(x) = (250 + x) / (281 - x)  (A = B = 250, as in benches/measure.py)
-* so the slope moves 2000 ppm/C per unit of r (13..17 ppm/C a code), and the chord slope from
+*   r(x) = (236 + 3 x) / (262 + x)  (A = 236, B = 262, P = 3, Q = 1, as in cells/trim_gen.py)
+* so the slope moves 2000 ppm/C per unit of r (13..16 ppm/C a code), and the chord slope from
 * -40 to 125 C is zero at code 13.4 (the bow is symmetric about 42.5 C).
 * The probe's current follows temperature: the typical points of benches/icore_window.inc,
 * 0.45, 0.86, 1.42 uA at -40, 27, 125 C, straight between them (1.0 x typical).
@@ -22,7 +22,7 @@ xsum VDD VSS stub_sum
 xbuf VDD VSS stub_buf
 Bcode code VSS V = 16*u(v(T4,VSS)-v(VDD,VSS)/2) + 8*u(v(T3,VSS)-v(VDD,VSS)/2)
 + + 4*u(v(T2,VSS)-v(VDD,VSS)/2) + 2*u(v(T1,VSS)-v(VDD,VSS)/2) + u(v(T0,VSS)-v(VDD,VSS)/2)
-Bvref VREF VSS V = 0.97*(1 + 2e-3*((250 + v(code,VSS))/(281 - v(code,VSS)) - 263.4/267.6)*(temper - 27))
+Bvref VREF VSS V = 0.97*(1 + 2e-3*((236 + 3*v(code,VSS))/(262 + v(code,VSS)) - 276.2/275.4)*(temper - 27))
 + + 5e-7*(temper - 42.5)*(temper - 42.5)
 .ends stub_open
 .subckt alcvtref VDD VSS VREF T4 T3 T2 T1 T0

@@ -59,3 +59,50 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     log function; the first run's vectors of Tian's probe were lost with the plot (keep the plot name);
     systematic offset -1.1 to -1.6 mV with a 2u/10u mirror (longer mirror: -0.35 to -0.58 mV); random
     offset sigma 3.1 mV with a 4u/20u mirror (6u/30u: 1.37 mV).
+13. **No operating point at ss, then at ff once the long devices were split (R2).** `op` and the
+    line bench's DC sweep failed, and the corner that failed moved with every netlist change. Cause,
+    as far as traced: the kit's PSP has no voltage limiting, and Newton starts with the buffer's
+    feedback input VREF at 0 V, so the loop is railed and the nodes between two off devices run to
+    non-physical values (n6 at -4.2 V, a stack node at +10 V) or NaN. No single node carries it: a
+    nodeset on one trim pin alone let ss converge. With every node set from a converged solution the
+    operating point converges at full tolerance, so the solution is sound. Fix in the benches, with
+    the options unchanged: `v(vref)=0.7` joins the buffer's nodesets in line, psrr, loop and iref, and
+    the line sweep runs down from 3.61 V (2.99 V failed at ff, 3.61 V converged everywhere).
+    Not proven robust: a later netlist change can move the failure again.
+14. **DR-5's row could not fail.** iref_vthp read 0.79 to 0.87 against a window guessed before the
+    first run. Cause: it compared Iref * R with a bench-only PMOS at a fixed current density, not with
+    a threshold the stack shares. Fix: the ratio is now taken against MS1's own Vsg (0.86 to 0.92 with
+    own wells); with the stack in a shared well (MS2's body at VDD) it reads 1.25 to 1.34, outside the
+    new window of 0.80 to 1.10. A well shared by M3 as well cancels MS2's body effect (0.90 to 0.95)
+    and this row can't see it.
+15. **vsum oscillated after a large disturbance (R3).** The limit cycle at fs, -40 C after the 10 us
+    ramp. Cause: Tian's probe at the gate of MSH gives 9.1 degrees of phase margin at tt with unity
+    gain at 10.7 MHz; the second pole, at X (MF's source, with MD, MT and VREFC's capacitance behind
+    MT), sits near 2 MHz, and CDF (37 fF) was not dominant. Fix: CDF 1.35 pF with RZ (40 kohm rppd)
+    in series, its zero near X's pole. Now 69.7 to 87.1 degrees at every corner, codes 0 and 31,
+    -40, 27 and 125 C, and the start-up benches give no figure unless VREFC and X are quiet at the end.
+16. **Splitting M1A raised the extractor's current and loop gain.** At the same 5.7:1, two 8 um
+    segments in place of one 16 um device raised the loop current from 0.87 to 1.20 uA (tt) and
+    vtx_loop_gain to 0.66 at fs. The 16 um figures were an extrapolation outside the model's range.
+    Narrowing M1A (1.2 um: 0.36 uA, and no longer 5.7:1) and narrowing M1VTH (more gain) did not work.
+    Fix: 30 kohm rppd source degeneration (RSV) on M1VTH, widened to 120 um so the current is back at
+    0.84 uA; MSEN stays its exact copy with RSS. vtx_loop_gain 0.18 to 0.38.
+17. **vsumloop had no operating point at several corners.** Newton fails in the whole circuit (note
+    13). The bench first runs a 400 us power-up, hands every node's final voltage to its AC deck as a
+    nodeset, and gives no figure if ngspice falls back to a transient operating point, if the core
+    current is outside its window, or if VREF or X is off VREFC or VTHN.
+18. **xvthn swept code 0 twice.** `reset` drops `alter` as well; the alters now follow the reset.
+19. **Trim steps grew from code 0 to 31 (24.1 ppm/C at ff, R6).** r(x) = (A + x)/(B + 31 - x) is
+    convex (the last step 1.25 times the first), and V25 rises faster than I25 because the triode is
+    not deep (another 1.10 at ss to 1.29 at ff). With binary weights the step between adjacent codes
+    depends only on the code's trailing ones, so no choice of weights cancels the bend. Fix: the
+    concave law r(x) = (A + 3x)/(B + x), the units steered to the output side, the diode side or a
+    dump node CD held by a cascode on PC. A first cut (A = 212, B = 240, 2 um side fingers) raised
+    the mean step by 8 %; A and B were refitted from the measured slope against r to 236 and 262
+    with 1 um fingers.
+20. **The trim generator wrote cells/trim.sch on import.** The layout script imports its constants;
+    the file is now written only when the generator is run.
+21. **The core alone landed in its low-current state.** The core's own bench (no start-up cell)
+    swept from -40 C found VTHN at 0.25 V and I25 at 49 nA, which a 1 ms transient did not leave.
+    Swept down from 125 C with the nodesets it finds the running state. With the start-up cell the
+    same core at -40 C powers up to VTHN 0.586 V.
