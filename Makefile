@@ -10,7 +10,7 @@ CELLS := core startup v25gen vsum buf vtx trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all netlist layout rules main test pytest signoff pending trim-sch crossings clean
+.PHONY: all netlist layout extracted rules main test pytest signoff pending trim-sch crossings clean
 all: main
 
 netlist: $(NETLISTS)
@@ -32,6 +32,14 @@ build/layout/core.gds: layout/core.py build/netlist/core.spice
 	$(KLAYOUT) -r layout/core.py
 	@test -s $@ || { echo "layout/core.py wrote no $@"; exit 1; }
 
+# The core's extraction for simulation: Magic's (signoff extract), with each device's parallel
+# fingers merged into one instance, so the benches run at schematic speed.
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds build/netlist/core.spice layout/merge_fingers.py
+	signoff extract signoff/extract/core_magic.toml core
+	python3 layout/merge_fingers.py build/extracted/core.spice $@
+
 doc/core_layout.png: build/layout/core.gds layout/png.py
 	$(KLAYOUT) -rd GDS=$< -rd PNG=$@ -r layout/png.py
 
@@ -45,7 +53,7 @@ trim-sch:
 	python3 cells/trim_gen.py
 
 # Main job: the production trim procedure at tt, then Vref from -40 to 125 C at its code.
-main: netlist
+main: netlist layout extracted
 	signoff sim signoff/alcvtref.toml trim --corner tt --out build/main
 	@echo "---- VREF against temperature, tt, schematic, at the procedure's code (T in C, VREF in V) ----"
 	@cat build/main/spec/trim/tt/trim_curve.txt
@@ -73,7 +81,7 @@ pending:
 # CI: netlists and layout, the project's own tests and rule scripts, then the sign-off of every
 # configuration in signoff/; fails on SIGNOFF FAIL or ERROR.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlist layout pytest rules
+test: netlist layout extracted pytest rules
 	@$(MAKE) --no-print-directory pending
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

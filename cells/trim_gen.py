@@ -84,7 +84,7 @@ def build():
     sh.mos('pmos', 'MBC', 360, 260, 'IREF', 'PC', 'CB', 'VDD', W_CASC, L_CASC, NG_CASC)
     sh.text('MBC: diode-side cascode; its drain IREF is\nthe mirror gate: wide-swing diode', 320, 310)
     sh.mos('pmos', 'MDC', 720, 260, 'VSS', 'PC', 'CD', 'VDD', W_CASC, L_CASC, NG_CASC)
-    sh.text('MDC: dump cascode, holds CD where CA and CB sit\nso a unit sees the same Vds in every position',
+    sh.text('MDC: dump cascode, holds CD near CA and CB while a unit is dumped;\nat code 31 nothing is dumped and CD floats (no effect on I25)',
             680, 310)
 
 

@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=C1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {MPB1: mirror unit: a copy of the loop current (0.86 uA at tt, 27 C) biases the stack} -40 50 0 0 0.2 0.2 {}
+T {MPB1: mirror unit: a copy of the loop current (0.94 uA at tt, 27 C) biases the stack} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPB1C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=C1}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=PC}

@@ -24,14 +24,14 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=PC}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=DF}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VDD}
 T {MPFC: cascode} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MF1 l=8u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MF1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l9 lab=DF}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=N2}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=F1}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VSS}
 T {MF1, MF2: replica follower, M1A's two segments
 at M1A's current, so X = VTHN} -40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 400 0 0 {name=MF2 l=8u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 400 0 0 {name=MF2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 370 0 1 {name=l49 lab=F1}
 C {lab_pin.sym} -220 400 0 0 {name=l50 lab=N2}
 C {lab_pin.sym} -180 430 0 1 {name=l51 lab=X}

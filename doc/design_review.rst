@@ -175,46 +175,115 @@ Review of the first cut
        0.3 times typical, VREF 30 mV off VREFC, or a node missing
    * - R2 no operating point at ss
      - ``op`` at ss, 3.0 V, 27 C fails with the benches' options while a power-up transient
-       settles (VREF 0.737 V)
+       settles (VREF 0.737 V); after the long devices were split the failure moved to ff
      - high
-     - open
-     - rows line_reg, psrr, phase_margin give no figure at ss (psrr also at fs), pending
+     - traced in part (failures.md 13): the kit's PSP has no voltage limiting and Newton starts
+       with the buffer's feedback input at 0 V. The whole-circuit decks add ``v(vref)=0.7`` to
+       the buffer's nodesets and the line sweep runs down from 3.61 V; vsumloop hands its AC deck
+       the nodes of a 400 us power-up. Options unchanged. Not proven robust to later netlist changes
+     - signoff run: line_reg, psrr, phase_margin and iref_vthp give figures at all five corners
    * - R3 vsum holds a limit cycle
      - 10 us ramp at fs, -40 C: VREFC swings 0.35 to 1.23 V between 410 and 560 us while VREF
        averages 0.833 V behind 100 pF (trial on the startup deck of signoff sim startup --corner fs)
      - high
-     - open; the start-up benches see it only through the 20 mV VREF-VREFC check
-     - row startup_10us has no figure at fs, -40 C, pending
+     - CDF 1.35 pF with RZ 40 kohm in series (failures.md 15). startup and zerostart give no
+       figure unless VREFC and X move less than 1 mV peak to peak over the last 50 us
+     - signoff run: startup_10us met at every corner, -40 and 125 C. tests/test_zerostart.py: a
+       2 mV peak-to-peak ring on VREFC or on X gives no figure, 0.8 mV does
    * - R4 extractor ratio 5.7:1
      - the specification asks for 4:1; at 4:1 the body effect of M2B and M1A raised the loop gain
        to 0.88
      - medium
-     - open; 5.7:1 kept until an isolated p-well is tried
-     - row vtx_loop_gain
+     - no 4:1 (now 5.33:1, V1). The isolated p-well that removes the body effect can't pass LVS in the
+       project's sign-off: three attempts on a trial cell are recorded in doc/attempts/r4_isolbox.md
+       (Magic does not extract an isolbox, the kit's KLayout extraction carries no capacitance,
+       and signoff's LVS knows no isolbox device). Pending row ``vtx-ratio-4to1`` (tool)
+     - row vtx_loop_gain at every corner (signoff run)
    * - R5 vsum's loop not shown stable
      - the flipped follower (MF, MSH, CDF) is a feedback loop with no stability bench
      - high
-     - open, with R3
-     - none yet
+     - benches/blocks/vsumloop.py breaks the loop at MSH's gate with Tian's probe (two injections,
+       the AC deck's operating point from a power-up transient)
+     - own row vsum_phase_margin (>= 50 deg) at every corner, codes 0 and 31, -40, 27 and 125 C
    * - R6 uneven trim steps
      - steps grow at high codes where V25 bends: 24.1 ppm/C at ff
      - medium
-     - open
-     - row trim_step_max, pending
+     - concave law r(x) = (236 + 3x)/(262 + x) with a dump node (failures.md 19); reviewed by
+       reading, findings T1 to T3 below
+     - rows trim_step_min, trim_step_max at every corner (signoff run)
+   * - R7 the review table
+     - the review was kept as Markdown under docs/ without a severity column
+     - low
+     - this file, in reStructuredText, with R1 to R8 and the findings of the reviews of the changes
+     - none needed
    * - R8 devices outside the model's range
      - 51 devices of the built netlists have L above 10 um or a finger wider than 10 um (buf,
        startup, trim, v25gen, vsum, vtx), so their temperature behaviour is extrapolated
      - high
-     - open
-     - a range check over build/netlist run once by hand; no product test yet
+     - series stacks of equal segments with tied gates, more fingers for width; the layout draws
+       each stack as one multi-finger device whose inner strips are the stack's inner nodes
+     - rules/device_range.py on every netlist the Makefile builds, in tests/test_device_range.py
+       (pytest in CI): 0 devices outside the range
+   * - x_vthn recast
+     - |X - VTHN| of 6 to 8 mV is a constant shift of Vref; what matters is its change
+     - low
+     - the row now judges the bow of X - VTHN about its end-to-end line and its change with code
+     - own rows x_vthn and x_vthn_code (signoff run)
+
+Reviews of the changes
+----------------------
+
+Each change of architecture was read by one helper, who reported only faults shown with a failing
+case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, result
+   * - V1 the extractor's degeneration spoils the trimmed TC
+     - RSV (30 kohm rppd) on M1VTH flattens the loop current over temperature (0.60 / 0.84 /
+       1.16 uA at -40 / 27 / 125 C against 0.45 / 0.87 / 1.42), which v25gen's stack sees through
+       PB: box TC at the procedure's code 72.5 ppm/C at tt, 62.8 to 85.5 at the other corners, and
+       no code under 60 at tt, ff, sf. Splitting M1A alone (in range) gives 57.1 at tt, 73.8 at ss
+     - high
+     - RSV and RSS in rhigh, whose falling resistance steepens the loop current again, and M1A at
+       1.5 um (5.33:1) with MF matched (failures.md 22); X - VTHN's bow grew to 1.0 to 1.8 mV
+     - rows tc_typ, tc_trimmed, trim_cover at every corner (signoff run)
+   * - T1 ff steps still above 20 ppm/C
+     - trimsweep at ff: mean step 19.75, largest 21.4 ppm/C (code 30 to 31), fitted on an earlier
+       state of the other blocks
+     - high
+     - refit of A, B on the final circuit
+     - row trim_step_max at every corner (signoff run)
+   * - T2 unit and side fingers differ in width
+     - units are 0.5 um fingers, MA and MB 1 um: at tt, 27 C r(16) = 1.0411 and r(31) = 1.1572
+       against the law's 1.0216 and 1.1229; a 0.5 um finger carries 1.36, 1.17 and 1.07 times the
+       current per um of a 1 um finger at -40, 27 and 125 C
+     - medium
+     - open: one finger width for the sides and the units changes the reach and needs the refit
+       of T1; the procedure's error from the written law is at most 0.14 LSB
+     - trimsweep at every corner measures the steps as built
+   * - T3 the dump node floats at code 31
+     - tt, 27 C: CD 2.87 V at code 0, 0.47 V at code 31, where MDC carries no current
+     - low
+     - no effect on I25 (dumped current is discarded); the schematic note no longer says that MDC
+       holds CD where CA and CB sit
+     - none
 
 Changes to the plan, with their reasons
 ---------------------------------------
 
-- **vtx**: no port SU, because the start-up pulls PB and PC directly. M1A is 1/5.7 of the stack's
-  W/L, not 1/4, to hold the loop gain under 0.5 (failures.md 5). M1VTH has W/L 30 in moderate to
-  weak inversion, 0.86 uA at tt, 27 C (0.45 at -40 C, 1.42 at 125 C). An NMOS cascode MCV on
-  M1VTH holds line regulation.
+- **vtx**: no port SU, because the start-up pulls PB and PC directly. M1A is two 1.5/8 um segments,
+  1/5.33 of the stack's W/L, not 1/4, to hold the loop gain under 0.5 (failures.md 5, 16, 22). M1VTH
+  (120/2 um, 16 fingers) has 36 kohm of rhigh source degeneration (RSV), which holds the loop gain
+  and, by its falling resistance, keeps the loop current's rise with temperature (0.61 / 0.94 /
+  1.51 uA at -40 / 27 / 125 C, tt) that the trimmed TC needs. An NMOS cascode MCV on M1VTH holds
+  line regulation. MSEN is M1VTH's exact copy with RSS.
 - **vsum**: a flipped replica follower replaces copying I25 out of X (failures.md 2), and the
   trim's output feeds VREFC directly. The triode's gate chain (Iref copy, RG, diode MD on X) sets
   the overdrive. V25 is 0.18 V and Vref 0.70 V at tt; the plan's 0.27 and 0.97 V assumed a
@@ -222,12 +291,25 @@ Changes to the plan, with their reasons
 - **v25gen**: extra Iref copies IGP (gate chain) and PR (buffer bias line).
 - **buf**: biased from PR, since Iref moves far less with temperature than the loop current
   (0.45 to 1.42 uA). No degenerated input pair (failures.md 8).
-- **trim**: A = B = 250, not 120 (failures.md 7). The reach is +-11 % of r about code 15.5.
+- **trim**: r(x) = (236 + 3x)/(262 + x), not (A + x)/(B + 31 - x): each bit steers a group of A
+  units to the output side and a group of B units to the diode side, or both to a dump node CD
+  (failures.md 7, 19). The law is concave so the steps stay even where V25 bends.
 - **startup**: weak injectors and 150 fF on SEN (failures.md 9).
 - **trim procedure**: -40 and 125 C with a zero chord-slope target (second review, case 3).
 - **zerostart**: released from an operating point solved with the ``.ic`` nodes held, not with
   ``uic`` (R1).
-- **iref_vthp window**: the window (0.9..1.2) was an estimate written before the first run. The
-  design gives 0.82 because the reference threshold is taken at 0.1 uA per square while the stack
-  runs deeper in weak inversion. DR-5's failing case is 1.6 to 2.9. The window is kept as written
-  and the row stays in signoff/pending until it is recast on a threshold the stack shares.
+- **iref_vthp**: recast on Vsg of the stack's top diode MS1 (failures.md 14). With own wells the
+  ratio is 1 - (Vov3 - Vov2)/Vsg1, 0.86 to 0.92; the stack in a shared well (MS2's body at VDD)
+  gives 1.25 to 1.34. The window 0.80 to 1.10 lies between the two. DR-5's 1.6 to 2.9 was a plan
+  estimate and was not reproduced.
+- **vsum**: MF is two 1.5/8 um segments like M1A; CDF is 1.35 pF with RZ in series (R3).
+- **core layout**: layout/core.py draws the core from its netlist (build/netlist/core.spice) with
+  the kit's PCells, one device or stack a PCell, in rows with horizontal Metal2 tracks and
+  vertical Metal3 spines by coordinates. The trim's MA, MB and the A and B units are cut into
+  two-finger pieces and laid out as one common-centroid array (each kind's pieces spread evenly,
+  the second half the first turned round), dummies at every row's ends, a well or substrate tie
+  at most every 36 um, and a substrate ring. The extractor's ratio devices and mirrors sit side by
+  side in one orientation between dummies; they are single-finger devices, so they are not
+  interdigitated.
+- **extraction**: the benches simulate Magic's extraction of the core with parallel fingers
+  merged (layout/merge_fingers.py, failures.md 26).

@@ -76,8 +76,8 @@ def flatten(top, subckts):
                 d, g, s, b = nets
                 devices.append(dict(name=prefix + plain[0].lower(), kind=model[8], d=d, g=g, s=s, b=b,
                                     w=size(values["w"]), l=size(values["l"]), ng=int(values.get("ng", 1))))
-            elif model == "rppd":
-                devices.append(dict(name=prefix + plain[0].lower(), kind="r", a=nets[0], b=nets[1],
+            elif model in ("rppd", "rhigh"):
+                devices.append(dict(name=prefix + plain[0].lower(), kind="r", model=model, a=nets[0], b=nets[1],
                                     w=size(values["w"]), l=size(values["l"]), bends=int(values.get("b", 0))))
             else:
                 fail(f"{plain[0]} is a {model}, which this layout does not draw")
@@ -166,12 +166,12 @@ class Mos:
 
 
 class Res:
-    """An rppd lying along the row (the PCell turned a quarter), a terminal at each end."""
+    """An rppd or rhigh lying along the row (the PCell turned a quarter), a terminal at each end."""
 
     def __init__(self, device):
         if device["bends"]:
-            fail(f"{device['name']}: a bent rppd is not drawn")
-        self.w, self.l, self.name = device["w"], device["l"], device["name"]
+            fail(f"{device['name']}: a bent resistor is not drawn")
+        self.model, self.w, self.l, self.name = device["model"], device["w"], device["l"], device["name"]
         self.strips, self.gate = [device["a"], device["b"]], None
         self.kind, self.width, self.finger_w, self.ng = "r", self.l + 1.22, 0.9, 1
         self.stub_top = 0.45
@@ -181,7 +181,7 @@ class Res:
 
     def draw(self, core, x, y):
         self.x, self.y = x, y
-        cell = core.pcell("rppd", w=f"{self.w:.3f}u", l=f"{self.l:.3f}u", b="0")
+        cell = core.pcell(self.model, w=f"{self.w:.3f}u", l=f"{self.l:.3f}u", b="0")
         core.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(3, False, um(x + 0.61), um(y + 0.7))))
 
 
@@ -540,7 +540,7 @@ ARRAY = re.compile(r"xtrim/xm(as|bs|ua|ub)\d")
 # whatever no row names is folded into rows of its kind after these.
 PLAN = [
     ("n", ["xvtx/xms2", "xvtx/xm1b", "xvtx/xm2b", "xvtx/xm1a1", "xvtx/xms1"], True),
-    ("n", ["xvtx/xrsv", "xvtx/xm1vth", "xvtx/xmcv", "xvtx/xmsen", "xvtx/xrss"], False),
+    ("n", ["xvtx/xrsv", "xvtx/xm1vth", "xvtx/xmcv", "xvtx/xmca", "xvtx/xmsen", "xvtx/xrss"], False),
     ("p", ["xvtx/xmpcb", "xvtx/xmpr", "xvtx/xmpb"], True),
     ("p", ["xvtx/xmprc", "xvtx/xmpbc", "xtrim/xmac", "xtrim/xmbc", "xtrim/xmdc"], False),
 ]

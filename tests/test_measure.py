@@ -20,7 +20,7 @@ VDD = 3.3
 WINDOW_INC = ROOT / "benches" / "icore_window.inc"
 
 # The typical core current of benches/icore_window.inc, typed in: (C, A), straight between, flat beyond.
-TYP_POINTS = ((-40.0, 0.45e-6), (27.0, 0.86e-6), (125.0, 1.42e-6))
+TYP_POINTS = ((-40.0, 0.61e-6), (27.0, 0.94e-6), (125.0, 1.51e-6))
 
 
 def typ(t):
@@ -250,22 +250,22 @@ def test_icore_window_by_corner():
     """The window is 0.5..2 x typical from icore_window.inc, the same at every corner
     (0.43..1.72 uA at 27 C, 0.347..1.390 uA at 0 C, flat beyond -40 and 125 C); an unknown corner fails."""
     for corner in m.CORNERS:
-        assert m.icore_window_a(corner, 27) == (pytest.approx(0.43e-6, rel=1e-12), pytest.approx(1.72e-6, rel=1e-12))
-        typ0 = 0.45e-6 + 40 * 0.41e-6 / 67
+        assert m.icore_window_a(corner, 27) == (pytest.approx(0.47e-6, rel=1e-12), pytest.approx(1.88e-6, rel=1e-12))
+        typ0 = 0.61e-6 + 40 * 0.33e-6 / 67
         assert m.icore_window_a(corner, 0) == (pytest.approx(0.5 * typ0, rel=1e-12), pytest.approx(2 * typ0, rel=1e-12))
-        assert m.icore_window_a(corner, -50) == (pytest.approx(0.225e-6, rel=1e-12), pytest.approx(0.9e-6, rel=1e-12))
-        assert m.icore_window_a(corner, 130) == (pytest.approx(0.71e-6, rel=1e-12), pytest.approx(2.84e-6, rel=1e-12))
+        assert m.icore_window_a(corner, -50) == (pytest.approx(0.305e-6, rel=1e-12), pytest.approx(1.22e-6, rel=1e-12))
+        assert m.icore_window_a(corner, 130) == (pytest.approx(0.755e-6, rel=1e-12), pytest.approx(3.02e-6, rel=1e-12))
     with pytest.raises(m.MeasureError):
         m.icore_window_a("xx", 27)
 
 
 def test_icore_window_follows_a_temperature_profile():
     """Own points 0.65, 1.16, 1.79 uA at -40, 27, 125 C (unsorted): 1.475 uA at 76 C, flat beyond.
-    The file's window: 0.7 uA passes at -40 C and fails at 125 C; 1.0 uA fails at -40 C and passes at 125 C."""
+    The file's window: 0.7 uA passes at -40 C and fails at 125 C; 1.3 uA fails at -40 C and passes at 125 C."""
     pts = ((125.0, 1.79e-6), (-40.0, 0.65e-6), (27.0, 1.16e-6))
     assert m.icore_typ_a("tt", 76, pts) == pytest.approx(1.475e-6, rel=1e-12)
     assert m.icore_typ_a("tt", -50, pts) == 0.65e-6 and m.icore_typ_a("tt", 130, pts) == 1.79e-6
-    assert m.icore_typ_a("tt", 76) == pytest.approx(1.14e-6, rel=1e-12)
+    assert m.icore_typ_a("tt", 76) == pytest.approx(1.225e-6, rel=1e-12)
     prof = [typ(t) for t in m.GRID_5C]
     m.check_sweep(make_sweep(5, m.GRID_5C, line(20, 0.97), icore=prof), m.GRID_5C, VDD, "tt")
     m.check_sweep(make_sweep(5, m.GRID_5C, line(20, 0.97), icore=[0.7e-6] + prof[1:]),
@@ -274,18 +274,18 @@ def test_icore_window_follows_a_temperature_profile():
         m.check_sweep(make_sweep(5, m.GRID_5C, line(20, 0.97), icore=prof[:-1] + [0.7e-6]),
                       m.GRID_5C, VDD, "tt")
     with pytest.raises(m.MeasureError, match="at -40 C: core current"):
-        m.check_sweep(make_sweep(5, m.GRID_5C, line(20, 0.97), icore=[1.0e-6] + prof[1:]),
+        m.check_sweep(make_sweep(5, m.GRID_5C, line(20, 0.97), icore=[1.3e-6] + prof[1:]),
                       m.GRID_5C, VDD, "tt")
-    m.check_sweep(make_sweep(5, m.GRID_5C, line(20, 0.97), icore=prof[:-1] + [1.0e-6]),
+    m.check_sweep(make_sweep(5, m.GRID_5C, line(20, 0.97), icore=prof[:-1] + [1.3e-6]),
                   m.GRID_5C, VDD, "tt")
 
 
 def test_read_icore_points_of_the_window_file():
-    """icore_window.inc gives (-40, 0.45 uA), (27, 0.86 uA), (125, 1.42 uA)."""
+    """icore_window.inc gives (-40, 0.61 uA), (27, 0.94 uA), (125, 1.51 uA)."""
     assert m.read_icore_points(WINDOW_INC.read_text()) == TYP_POINTS
 
 
-POINTS_LINE = "* ityp points (C A): -40 0.45e-6 27 0.86e-6 125 1.42e-6"
+POINTS_LINE = "* ityp points (C A): -40 0.61e-6 27 0.94e-6 125 1.51e-6"
 
 
 @pytest.mark.parametrize("text", [
@@ -596,15 +596,15 @@ def run_bench(tmp_path, bench, seed="", top=STUB):
 
 def test_trim_bench_on_stub(tmp_path):
     """trim on the stub: code 13 (13.4 unclamped), box TC of code 13 on the 5 C grid, core current
-    0.45 uA at -40 C to 1.42 uA at 125 C."""
+    0.61 uA at -40 C to 1.51 uA at 125 C."""
     rc, f, out = run_bench(tmp_path, "trim.py")
     assert rc == 0, out
     assert set(f) == {"code", "code_unclamped", "box_tc_ppm", "icore_min_ua", "icore_max_ua"}
     assert f["code"] == 13
     assert f["code_unclamped"] == pytest.approx(13.4, abs=1e-4)
     assert f["box_tc_ppm"] == pytest.approx(ref_box(m.GRID_5C, 13), rel=1e-5)
-    assert f["icore_min_ua"] == pytest.approx(0.45, rel=1e-2)
-    assert f["icore_max_ua"] == pytest.approx(1.42, rel=1e-2)
+    assert f["icore_min_ua"] == pytest.approx(0.61, rel=1e-2)
+    assert f["icore_max_ua"] == pytest.approx(1.51, rel=1e-2)
 
 
 def test_trimsweep_nominal_on_stub(tmp_path):
@@ -623,8 +623,8 @@ def test_trimsweep_nominal_on_stub(tmp_path):
     for c in (0, 16, 31):
         assert f["slope%d_ppm" % c] == pytest.approx(slopes[c], rel=1e-5)
     assert f["slope0_ppm"] < 0 < f["slope31_ppm"]
-    assert f["icore_min_ua"] == pytest.approx(0.45, rel=1e-2)
-    assert f["icore_max_ua"] == pytest.approx(1.42, rel=1e-2)
+    assert f["icore_min_ua"] == pytest.approx(0.61, rel=1e-2)
+    assert f["icore_max_ua"] == pytest.approx(1.51, rel=1e-2)
 
 
 def test_trimsweep_sample_on_stub(tmp_path):

@@ -75,7 +75,7 @@ def test_pb_just_inside_and_just_outside_the_50_mv_band(tmp_path):
 def test_core_current_out_of_window_gives_no_figure(tmp_path):
     figs, log = run_deck(tmp_path, top=stub_with(tmp_path, "I = 1.0*", "I = 0.3*"))
     assert "settle_err_pct" not in figs, log
-    assert figs["icore_ua"] == pytest.approx(0.3 * 0.86, rel=2e-2)
+    assert figs["icore_ua"] == pytest.approx(0.3 * 0.94, rel=2e-2)
 
 
 def test_vref_not_following_vrefc_gives_no_figure(tmp_path):

@@ -7,10 +7,10 @@
 * so the slope moves 2000 ppm/C per unit of r (13..16 ppm/C a code), and the chord slope from
 * -40 to 125 C is zero at code 13.4 (the bow is symmetric about 42.5 C).
 * The probe's current follows temperature: the typical points of benches/icore_window.inc,
-* 0.45, 0.86, 1.42 uA at -40, 27, 125 C, straight between them (1.0 x typical).
+* 0.61, 0.94, 1.51 uA at -40, 27, 125 C, straight between them (1.0 x typical).
 * tests/test_measure.py types the same constants in.
 .subckt stub_sum VDD VSS
-Bib d1 VSS I = 1.0*(temper < 27 ? 0.45e-6 + (temper + 40)*0.41e-6/67 : 0.86e-6 + (temper - 27)*0.56e-6/98)
+Bib d1 VSS I = 1.0*(temper < 27 ? 0.61e-6 + (temper + 40)*0.33e-6/67 : 0.94e-6 + (temper - 27)*0.57e-6/98)
 xmpf d1 d1 VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1   ; diode at the typical current: the core-current probe
 .ends stub_sum
 .subckt stub_buf VDD VSS

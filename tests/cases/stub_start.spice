@@ -7,7 +7,7 @@
 * The probe's current is the typical curve of benches/icore_window.inc (1.0 x typical).
 * tests/test_zerostart.py types the same constants in.
 .subckt stub_sum VDD VSS
-Bib d1 VSS I = 1.0*(temper < 27 ? 0.45e-6 + (temper + 40)*0.41e-6/67 : 0.86e-6 + (temper - 27)*0.56e-6/98)
+Bib d1 VSS I = 1.0*(temper < 27 ? 0.61e-6 + (temper + 40)*0.33e-6/67 : 0.94e-6 + (temper - 27)*0.57e-6/98)
 xmpf d1 d1 VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
 Vx X VSS 0.7
 .ends stub_sum

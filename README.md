@@ -3,7 +3,7 @@
 alcvtref is the voltage reference of a power-management chip: `Vref = Vthn + k·V25` (k = 1), a
 threshold-voltage summation reference after "Exploiting the Vth behavior to design CMOS Voltage
 References and Temperature Sensors" (Amaral, Siqueira Dias, Bueno de Moraes), sections II and III.
-Only sg13_hv MOS devices, rppd resistors and cap_cmim capacitors; 3.0–3.6 V, −40–125 C. Its TC is
+Only sg13_hv MOS devices, rppd and rhigh resistors and cap_cmim capacitors; 3.0–3.6 V, −40–125 C. Its TC is
 slope-trimmed by a static 5-bit code (pins T4..T0) and its output is buffered into 10–100 pF.
 
     VDD ──┬──────────┬───────────────┬──────────────┬──────────────┐
@@ -13,12 +13,14 @@ slope-trimmed by a static 5-bit code (pins T4..T0) and its output is buffered in
      │ MI1,2  │◀│ Vthn    │  N2   │|Vthp|/R│  PR  │ r(x) │       │ X = Vthn   │  PR   │Miller│ 10..100 pF
      └────────┘ │ extract │──────────────────────────────────────▶│ + I25·Rtri │       └─────┘
         SEN     └─────────┘                  T4..T0 ▲             └────────────┘
-     core = vtx + trim (cells/core.sch: the block the layout will draw)
+     core = vtx + trim (cells/core.sch), drawn by layout/core.py and simulated extracted
 
-- `vtx` sets VTHN, a copy of Vthn, with a self-biased loop (stack M1B, M2B; follower M1A; M1VTH).
+- `vtx` sets VTHN, a copy of Vthn, with a self-biased loop (stack M1B, M2B; follower M1A at
+  1/5.33 of their W/L; M1VTH with rhigh source degeneration).
 - `startup` pulls PB and PC down while the extractor's sense copy (SEN) carries no current.
 - `v25gen` makes Iref = (|Vthp| + 2Vov − Vov3)/R in rppd, with its copies (IREF, IGP, PR).
-- `trim` scales Iref by r(x) = (250 + x)/(281 − x) into I25.
+- `trim` scales Iref by r(x) = (236 + 3x)/(262 + x) into I25: each bit sends a group of A units to
+  the output side and a group of B units to the diode side, or both to a dump node.
 - `vsum` copies VTHN to X (flipped replica follower) and adds V25 = I25·Rtri across a triode NMOS
   whose overdrive (Iref through RG, diode MD on X) makes V25 rise with temperature.
 - `buf` is a two-stage Miller follower biased from PR.

@@ -106,3 +106,26 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     swept from -40 C found VTHN at 0.25 V and I25 at 49 nA, which a 1 ms transient did not leave.
     Swept down from 125 C with the nodesets it finds the running state. With the start-up cell the
     same core at -40 C powers up to VTHN 0.586 V.
+22. **The trimmed TC rose from 40 to 72 ppm/C once M1A was split.** The rppd degeneration (RSV)
+    flattened the loop current to 0.60 / 0.83 / 1.16 uA at -40 / 27 / 125 C (it was 0.45 / 0.86 /
+    1.42). That current biases v25gen's stack through PB, so Iref bent less and V25 more, while
+    VTHN's own concave bend, which cancels V25's convex one, shrank. With an ideal current of the
+    old profile in place of M1VTH the split M1A gave 37.8 ppm/C, so the profile is the cause (0.40 /
+    0.86 / 1.60 gave 28.5, 0.60 / 0.83 / 1.16 gave 80.0). Fix: RSV and RSS in rhigh (0.5/11 um,
+    36 kohm at 27 C), whose falling resistance steepens the current to 0.61 / 0.94 / 1.51 uA, and
+    M1A at 1.5 um (5.33:1) with MF in vsum matched. 30.6 to 48.6 ppm/C at the five corners
+    (schematic core), loop gain 0.22 to 0.40. Left open: X - VTHN's bow grew to 1.0 to 1.8 mV.
+23. **M1A at 1.55 um took the fs current out of the benches' window** (0.902 uA at -40 C against
+    0.90). Fix: 1.5 um.
+24. **A cascode on M1A's drain (MCA) stopped the 10 us ramp at tt, -40 C.** It was tried to give
+    M1A the drain voltage of its replica MF and so shrink X - VTHN's bow (0.69 to 1.50 mV with it).
+    Fix: removed; the bow stays open.
+25. **Start-up transients stop at -40 C on the schematic core** ("timestep too small", trouble with
+    node vdd_ic: the 10 us ramp at ss, ff, sf and fs, the 1 ms ramp at fs, the zero-state release
+    at ff). The same runs on the extracted core (the benches' netlist in CI) settle, 0 % at every
+    corner. Not traced; the schematic core has no wire capacitance on its inner nodes.
+26. **The extracted core ran the trim sweep five times slower than the schematic.** Magic writes
+    each finger as its own device (955 of them against 180 instances); ngspice updates every
+    instance at each temperature step. Fix: layout/merge_fingers.py joins parallel fingers of one
+    device into one instance with their widths, areas and perimeters summed (the project's
+    `extracted` netlist, which LVS and pex check against the schematic and Magic's capacitance).
