@@ -192,6 +192,7 @@ class Tap:
         self.kind, self.height, self.strips, self.gate, self.name = kind, height, [net], None, f"tap_{net}"
         self.width = 1.0
         self.finger_w = max(height, 1.0)     # an ntap1 under 1 um breaks NBL.a
+        self.stub_top = self.finger_w / 2    # the PCell's Metal1 starts higher on a taller tie
 
     def strip_x(self, k):
         return self.x + 0.5

@@ -29,60 +29,81 @@ There is no logic: the trim code is a static pin set, and its complements are ma
 inside `trim`. The specification's logic checks (self-checking bench, reset test, OpenROAD flow, a
 logic fault) therefore have nothing to judge.
 
-## Results (first cut, schematic)
+## Results (corners closed, core drawn and extracted)
 
-Figures from `signoff run signoff/alcvtref.toml` on the xschem schematics (leaf cells) and
-cells/alcvtref.spice above them; "tt" is 3.3 V, 27 C, typical devices. The table of every corner is
-build/signoff/alcvtref/spec/table.md after `make test`; rows not met are in signoff/pending.
+Figures from `signoff run signoff/alcvtref.toml` with the core (vtx + trim) drawn by
+layout/core.py and simulated from its extraction (Magic's, parallel fingers merged), and the other
+four blocks as xschem schematics, as the specification places them. signoff prints such a row as
+"met on the schematic" because the bench also holds blocks without a layout; no row of this
+configuration can read otherwise while those blocks stay schematics. "tt" is 3.3 V, 27 C. The
+table of every corner is build/signoff/alcvtref/spec/table.md after `make test`; rows not met
+are in signoff/pending.
 
 | Row (limit) | Figure | Where | Status |
 |---|---|---|---|
-| tc_typ: box TC with the procedure's code (<= 60 ppm/C) | 38.6 ppm/C, code 16 | tt | met |
-| tc_trimmed (<= 60 ppm/C, every corner; extracted core not built) | 32.5 to 52.1 ppm/C | all five corners | met on the schematic |
-| tc_trimmed_30, stretch (<= 30 ppm/C) | 32.5 to 52.1 ppm/C | all five | missed (stretch) |
-| trim_step (5..20 ppm/C per LSB) | 12.3 to 18.6 | all five | met |
+| tc_typ: box TC with the procedure's code (<= 60 ppm/C) | 35.9 ppm/C, code 12 | tt | met |
+| tc_trimmed (<= 60 ppm/C, every corner) | 30.6 to 48.9 ppm/C | all five corners, extracted core | met |
+| tc_trimmed_30, stretch (<= 30 ppm/C) | 30.6 to 48.9 ppm/C | all five | missed (stretch) |
+| trim_step (5..20 ppm/C per LSB) | 12.0 to 16.4 | all five | met |
 | trim_monotonic (0 reversals) | 0 | all five | met |
-| trim_cover (<= 60 ppm/C, 20 samples a corner) | 18.2 to 56.6 ppm/C | 100 samples | met |
-| line_reg (<= 6 mV) | 0.21 to 0.26 mV | tt ff sf fs; no operating point at ss | pending |
-| psrr (>= 20 dB at 100 kHz) | 50.1 to 53.3 dB | tt ff sf; none at ss, fs | pending |
-| phase_margin (>= 50 deg, 10..100 pF) | 65.5 to 83.8 deg | tt ff sf fs; none at ss | pending |
-| startup_10us (<= 1 %) | 0 % | all but fs -40 C (vsum oscillates there) | pending |
+| trim_cover (<= 60 ppm/C, 20 samples a corner) | 16.5 to 47.3 ppm/C (worst sf, sample 17) | 100 samples | met |
+| line_reg (<= 6 mV) | 0.29 to 0.31 mV | all five, 27 C, code 16 | met |
+| psrr (>= 20 dB at 100 kHz) | 20.3 to 28.5 dB | all five | met |
+| phase_margin (>= 50 deg, 10..100 pF) | 65.8 to 84.9 deg | all five | met |
+| startup_10us (<= 1 %) | 0 % | all five, -40 and 125 C | met |
 | startup_1ms (<= 1 %) | 0 % | all five, -40 and 125 C | met |
-| startup_zero (<= 1 %) | 0 % | all five corners, -40 and 125 C | met |
-| idd (<= 50 uA) | 27.7 uA | tt | met |
+| startup_zero (<= 1 %) | 0 % | all five, -40 and 125 C | met |
+| idd (<= 50 uA) | 28.8 uA | tt | met |
 | model_fit (<= 1 mV) | not built | | pending |
 
-Own rows of the design review (doc/design_review.rst): v25_slope met (796 to 929 uV/K); vtx_loop_gain 0.22
-to 0.51 (missed at fs); x_vthn 5.9 to 7.8 mV (missed); iref_vthp 0.79 to 0.87 (missed window);
-trim_step_min met (10.6 to 14.9 ppm/C); trim_step_max 14.6 to 24.1 ppm/C (missed at ff). The
-planted fault trim_bit_swapped is caught by trim_monotonic, and startup_never_injects by
-startup_zero (no figure from the zero state).
+Own rows of the design review (doc/design_review.rst), same run: v25_slope 820 to 939 uV/K (met);
+vtx_loop_gain 0.22 to 0.40 (met); iref_vthp 0.88 to 0.93 (met); trim_step_min 11.1 ppm/C and
+trim_step_max 17.5 ppm/C (met); vsum_phase_margin 59.0 to 83.3 deg (met); x_vthn 1.0 to 1.8 mV
+(missed, pending); x_vthn_code 0.70 to 1.20 mV (missed at ff, pending). trim_cover's worst sample
+(47.3 ppm/C, sf, sample 17) leaves 12.7 ppm/C to the 60 ppm/C row.
 
-Not built yet: the drawn core and its extraction, the Python model (row model_fit), the datasheet,
-the project's own rule scripts, and three planted faults (signoff/pending lists each).
+The drawn core (`signoff run signoff/alcvtref_core.toml`): DRC clean with the kit's KLayout deck,
+LVS matching the core's schematic, extraction checked against Magic's capacitance, its own row
+vthn_slope (VTHN's slope, core alone, tt) at -977 uV/K, and the layout fault core_unit_miswired
+caught by LVS. The own rule scripts (rules/lu_b.py, rules/metal_space.py) find no violation on it.
+The core measures about 340 x 370 um (1.29e5 um2), most of it the trim array; doc/core_layout.png
+shows it.
+
+Planted faults caught: trim_bit_swapped (trim_monotonic; the patch changes the schematic and the
+layout follows it, since layout/core.py draws from the core's netlist), startup_never_injects
+(startup_zero) and core_unit_miswired (LVS in alcvtref_core). Not built yet: the Python model
+(row model_fit), the datasheet and the two model faults. The crossings have a make target
+(`make crossings`); see doc/crossings.md for what was run.
 
 ## Use
 
-    make          # netlists from xschem, then the main job: the trim procedure at tt and Vref(T) at its code
-    make test     # what CI runs: netlists, pytest, the whole sign-off, the pending list
+    make          # netlists, the core's layout and extraction, then the main job: the trim procedure at tt and Vref(T)
+    make test     # what CI runs: netlists, layout, extraction, pytest, own rule scripts, every signoff configuration
 
-The project needs the sign-off command `signoff` (installed on this machine; `signoff help`), ngspice,
-xschem and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends with one verdict line:
-only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`) installs what it uses and
-calls `make test`. On a clean clone with an empty HOME, `.ci/run` took 641 s on 8 cores (the rows 568 s,
-the two faults 67 s) and ended SIGNOFF OPEN (run on this machine, 2026-12-25).
+The project needs the sign-off command `signoff` (installed on this machine; `signoff help`),
+ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
+with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
+that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
+installs what it uses and calls `make test`. CITIME
 
 ## Tree
 
     cells/      leaf cells as xschem schematics and symbols; cells/trim.sch is generated by
                 cells/trim_gen.py; cells/alcvtref.spice is the hand-written top level
+    layout/     core.py (draws the core with the kit's PCells), merge_fingers.py (the simulated
+                extraction), png.py (the layout picture)
+    rules/      own rule scripts: LU.b on every part of N+, wide-metal spacing; the device-range check
     benches/    plain ngspice decks (line, psrr, loop, startup, zerostart, idd; blocks/ for the review
-                rows) and the command benches trim.py, trimsweep.py with benches/measure.py
-    tests/      pytest of the measurement code and of zerostart's gates; tests/cases (own inputs,
-                stand-in tops); tests/faults (planted bugs)
-    signoff/    alcvtref.toml, the locked alcvtref.limits.toml, pending
-    doc/        design_review.rst (review table, plan changes), failures.md (design failures met)
+                rows; core/ for the core alone) and the command benches trim.py, trimsweep.py,
+                blocks/vsumloop.py with benches/measure.py
+    tests/      pytest of the measurement code, the rule scripts, the device-range check, the
+                finger merge and zerostart's gates; tests/cases (own inputs, stand-in tops);
+                tests/faults (planted bugs)
+    signoff/    alcvtref.toml (every row), alcvtref_core.toml (the drawn core), the locked
+                alcvtref.limits.toml, pending; extract/ (Magic's extraction for make extracted) and
+                crossings/ (make crossings), which CI does not run as configurations
+    doc/        design_review.rst (review tables, plan changes), failures.md, crossings.md,
+                attempts/ (recorded attempts), core_layout.png
 
 cells/buf.sch was first typed out during its design by a short script that is not kept, and has
 been edited by hand since; the other schematics but trim.sch are written by hand.

@@ -129,3 +129,6 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     instance at each temperature step. Fix: layout/merge_fingers.py joins parallel fingers of one
     device into one instance with their widths, areas and perimeters summed (the project's
     `extracted` netlist, which LVS and pex check against the schematic and Magic's capacitance).
+27. **DRC M1.b on the drawn core after a row grew taller** (a clean-clone CI run). A tie's stub
+    ended 0.1 um above the row's base while the ptap1 PCell, drawn taller for that row, starts its
+    Metal1 0.11 um up, so a 10 nm notch was left. Fix: a tie's stub reaches the middle of the tie.
