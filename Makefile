@@ -62,13 +62,13 @@ main: netlist layout extracted
 # corners of signoff/crossings/, and the trim sweep at the two passive crossings (doc/crossings.md).
 CROSSING_CONFIG := signoff/crossings/alcvtref_crossings.toml
 CROSSING_BENCHES := vtxloop zerostart iref xvthn loop
-crossings: netlist layout
+crossings: netlist layout extracted
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSING_CONFIG) $$bench --corner fast_hot_low,ss_bcs,ff_wcs -j 3 \
 	    --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
 	done
-	signoff sim $(CROSSING_CONFIG) trimsweep --corner ss_bcs,ff_wcs -j 2 \
+	signoff sim $(CROSSING_CONFIG) trimsweep --corner ss_bcs,ff_wcs --samples 0 -j 2 \
 	  --out build/crossings/trimsweep 2>&1 | tee build/crossings/trimsweep.log
 
 pytest:

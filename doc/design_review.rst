@@ -2,8 +2,10 @@ Design review
 =============
 
 We keep every fault found by reading the plan or by running the first cut here, with the case
-that shows it, how bad it is, what was done and the run that covers it. Figures are from the
-schematic (xschem leaf cells, cells/alcvtref.spice above them) unless a row says otherwise.
+that shows it, how bad it is, what was done and the run that covers it. Figures of the plan
+review are from the schematic (xschem leaf cells, cells/alcvtref.spice above them); those of the
+later sections are from signoff run with the core extracted from its layout, unless a row says
+otherwise.
 "signoff run" is ``signoff run signoff/alcvtref.toml`` as ``make test`` runs it, with its table in
 build/signoff/alcvtref/spec/table.md. "signoff sim" is ``signoff sim signoff/alcvtref.toml BENCH
 --corner ...`` on the same netlists. A trial is an ngspice run outside CI on build/netlist, named
@@ -181,7 +183,10 @@ Review of the first cut
        with the buffer's feedback input at 0 V. The whole-circuit decks add ``v(vref)=0.7`` to
        the buffer's nodesets and the line sweep runs down from 3.61 V; vsumloop hands its AC deck
        the nodes of a 400 us power-up. Options unchanged. Not proven robust to later netlist changes
-     - signoff run: line_reg, psrr, phase_margin and iref_vthp give figures at all five corners
+     - signoff run: psrr, phase_margin and iref_vthp give figures at all five corners, some only
+       through ngspice's transient fallback for the operating point (signoff notes it). The DC
+       sweep of line still failed at ss once the extractor changed, so line now reads VREF on a
+       slow supply ramp (3.0 to 3.6 V over 500 us, quiet plateaus): 0.29 to 0.31 mV
    * - R3 vsum holds a limit cycle
      - 10 us ramp at fs, -40 C: VREFC swings 0.35 to 1.23 V between 410 and 560 us while VREF
        averages 0.833 V behind 100 pF (trial on the startup deck of signoff sim startup --corner fs)
@@ -253,13 +258,15 @@ case.
      - high
      - RSV and RSS in rhigh, whose falling resistance steepens the loop current again, and M1A at
        1.5 um (5.33:1) with MF matched (failures.md 22); X - VTHN's bow grew to 1.0 to 1.8 mV
-     - rows tc_typ, tc_trimmed, trim_cover at every corner (signoff run)
+     - rows tc_typ, tc_trimmed, trim_cover at every corner, extracted core: 30.6 to 48.9 ppm/C
+       (tt 35.9), trim_cover worst 47.3 ppm/C over 100 samples (signoff run)
    * - T1 ff steps still above 20 ppm/C
      - trimsweep at ff: mean step 19.75, largest 21.4 ppm/C (code 30 to 31), fitted on an earlier
        state of the other blocks
      - high
-     - refit of A, B on the final circuit
-     - row trim_step_max at every corner (signoff run)
+     - no refit was needed: after V1's fix the steps at ff are 15.5 to 17.5 ppm/C (A, B, P, Q
+       unchanged); the margin to 20 is 2.5 ppm/C
+     - row trim_step_max at every corner, extracted core: 12.8 to 17.5 ppm/C (signoff run)
    * - T2 unit and side fingers differ in width
      - units are 0.5 um fingers, MA and MB 1 um: at tt, 27 C r(16) = 1.0411 and r(31) = 1.1572
        against the law's 1.0216 and 1.1229; a 0.5 um finger carries 1.36, 1.17 and 1.07 times the

@@ -371,15 +371,6 @@ def dummy(kind, finger_w, l, ng=1):
     return Mos(kind, finger_w, l, [rail] * (ng + 1), rail, "dummy")
 
 
-def split(item, pieces):
-    """One Mos as pieces of ng / pieces fingers each, for interdigitation."""
-    n = item.ng // pieces
-    if n * pieces != item.ng:
-        fail(f"{item.name}: {item.ng} fingers do not split into {pieces}")
-    return [Mos(item.kind, item.finger_w, item.l, item.strips[j * n:j * n + n + 1], item.gate, f"{item.name}#{j}")
-            for j in range(pieces)]
-
-
 # CORE
 
 def stacks(devices, ports):
@@ -560,9 +551,7 @@ def main():
     if not NETLIST.is_file():
         fail(f"no netlist at {NETLIST}; run make netlist")
     devices = {d["name"]: d for d in flatten(*read_netlist(NETLIST))}
-    only = os.environ.get("CORE_ONLY")
-    names = [n for n in devices if not only or re.search(only, n)]
-    print("core.py:", len(devices), "devices,", len(names), "drawn")
+    names = list(devices)
     mos = [devices[n] for n in names if devices[n]["kind"] in "np"]
     items = [mos_of(*chain) for chain in stacks(mos, PORTS)]
     items += [Res(devices[n]) for n in names if devices[n]["kind"] == "r"]

@@ -64,16 +64,17 @@ trim_step_max 17.5 ppm/C (met); vsum_phase_margin 59.0 to 83.3 deg (met); x_vthn
 
 The drawn core (`signoff run signoff/alcvtref_core.toml`): DRC clean with the kit's KLayout deck,
 LVS matching the core's schematic, extraction checked against Magic's capacitance, its own row
-vthn_slope (VTHN's slope, core alone, tt) at -977 uV/K, and the layout fault core_unit_miswired
+vthn_slope (VTHN's slope, core alone, tt) at -896 uV/K, and the layout fault core_unit_miswired
 caught by LVS. The own rule scripts (rules/lu_b.py, rules/metal_space.py) find no violation on it.
-The core measures about 340 x 370 um (1.29e5 um2), most of it the trim array; doc/core_layout.png
+The core measures 1.26e5 um2 (signoff's core.area_um2), most of it the trim array; doc/core_layout.png
 shows it.
 
 Planted faults caught: trim_bit_swapped (trim_monotonic; the patch changes the schematic and the
 layout follows it, since layout/core.py draws from the core's netlist), startup_never_injects
 (startup_zero) and core_unit_miswired (LVS in alcvtref_core). Not built yet: the Python model
-(row model_fit), the datasheet and the two model faults. The crossings have a make target
-(`make crossings`); see doc/crossings.md for what was run.
+(row model_fit), the datasheet and the two model faults. `make crossings` was run outside CI
+(doc/crossings.md): every block works at the three crossing corners; the buffer's loop bench found
+no operating point at one of them with 33 pF, which stays in signoff/pending.
 
 ## Use
 
@@ -84,7 +85,10 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
-installs what it uses and calls `make test`. CITIME
+installs what it uses and calls `make test`. On a clean clone of fc8dea0 with an empty HOME,
+`.ci/run` took 1556 s on 8 cores (the alcvtref rows 1160 s, its two faults 360 s) and exited 0:
+alcvtref ended SIGNOFF OPEN (model_fit, x_vthn and x_vthn_code open, each in signoff/pending) and
+alcvtref_core SIGNOFF PASS (run on this machine, 2026-12-25).
 
 ## Tree
 

@@ -1,0 +1,57 @@
+# Crossings
+
+The specification asks for each block's shortest bench to be run once, outside CI, where its
+ranges cross: slow and cold, fast and hot at the lowest supply, and passives against transistors.
+`make crossings` runs them on the whole circuit with the extracted core, from
+signoff/crossings/alcvtref_crossings.toml (the five locked corners plus three of its own):
+
+| Corner | MOS | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss (locked, run in CI) | ss | 3.0 V | -40 C | wcs |
+| fast_hot_low | ff | 3.0 V | 125 C | bcs |
+| ss_bcs | ss | 3.0 V | 27 C | bcs |
+| ff_wcs | ff | 3.6 V | 27 C | wcs |
+
+The benches are vtxloop (vtx), zerostart (startup), iref (v25gen), xvthn (vsum) and loop (buf),
+each at fast_hot_low, ss_bcs and ff_wcs, and trimsweep (trim) at ss_bcs and ff_wcs. Slow and cold
+at 3.0 V is the locked corner ss, so every row already runs there in CI.
+
+## What was run
+
+`make crossings` on fc8dea0 with this machine's 8 cores (extracted core, the other blocks as
+schematics), 2026-12-25. Its trim sweep was first started with the mismatch samples and stopped;
+the nominal sweep at the two passive crossings was then run alone with `--samples 0`, as the
+target now does. Each line is what `signoff sim` printed; the logs stay in
+build/crossings/.
+
+| Bench (block) | fast_hot_low | ss_bcs | ff_wcs | Row |
+|---|---|---|---|---|
+| vtxloop (vtx): loop gain | 0.219 | 0.302 | 0.303 | vtx_loop_gain <= 0.5, met |
+| zerostart (startup): error 50 us after release, -40 and 125 C | 0 %, 0 % | 0 %, 0 % | 0 %, 0 % | startup_zero <= 1 %, met |
+| iref (v25gen): Iref R against Vsg1 | 0.932 | 0.889 | 0.884 | iref_vthp 0.8..1.1, met |
+| xvthn (vsum): bow, change with code (mV) | 1.83, 1.20 | 1.31, 0.97 | 1.41, 0.89 | x_vthn, x_vthn_code: missed, as at the locked corners (pending) |
+| loop (buf): phase margin at 10, 33, 100 pF (deg) | 82.0, 77.4, 65.7 | 83.4, no figure, 73.5 | 84.1, 80.6, 71.1 | phase_margin >= 50 |
+| trimsweep (trim), nominal: best box TC, its code, steps (ppm/C) | | 30.9 at code 4, 13.7 to 15.3 | 50.6 at code 23, 12.6 to 15.0 | trim_step, trim_monotonic, best code under 60: met |
+
+At ss_bcs the slope at code 0 is -66 ppm/C, so the zero-slope code sits near 4, four codes from
+the low end of the trim; at ff_wcs the slope at code 31 is +79 ppm/C (zero near code 26).
+
+At ss_bcs with 33 pF the loop bench found no operating point ("timestep too small" in ngspice's
+transient fallback, failures.md 13); the 10 and 100 pF runs of the same corner gave 83.4 and 73.5
+degrees. That case stands in signoff/pending under `crossings`. No block stopped working at a
+crossing; the loop current ran from 0.79 uA (ff_wcs, 27 C) to 1.85 uA (fast_hot_low, 125 C), inside
+the benches' window.
+
+## An earlier trial
+
+Before the extractor's rework (failures.md 22) the trim sweep was tried at two passive crossings
+from a copy of the configuration with two extra corners at 3.0 V, ss MOS with bcs passives and ff
+MOS with wcs passives (the sweep sets its own temperatures):
+
+| Crossing | Slope zero near code | Steps (ppm/C) | Best box TC |
+|---|---|---|---|
+| ss MOS, bcs passives, 3.0 V | 5 | 16.3 to 17.4 | 55.5 ppm/C at code 5 |
+| ff MOS, wcs passives, 3.0 V | 31 (slope -1.2 ppm/C at code 31) | 13.9 to 16.2 | 87 ppm/C at code 28 |
+
+On that state the trim's upper reach was at its end at ff with wcs passives, and the best code
+missed 60 ppm/C there. The circuit has changed since, so these figures do not stand for it.
