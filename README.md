@@ -85,8 +85,8 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
-installs what it uses and calls `make test`. On a clean clone of fc8dea0 with an empty HOME,
-`.ci/run` took 1556 s on 8 cores (the alcvtref rows 1160 s, its two faults 360 s) and exited 0:
+installs what it uses and calls `make test`. On a clean clone of c8ccc5c with an empty HOME,
+`.ci/run` took 1520 s on 8 cores (the alcvtref rows 1150 s, its two faults 333 s) and exited 0:
 alcvtref ended SIGNOFF OPEN (model_fit, x_vthn and x_vthn_code open, each in signoff/pending) and
 alcvtref_core SIGNOFF PASS (run on this machine, 2026-12-25).
 
