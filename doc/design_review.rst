@@ -34,7 +34,7 @@ Plan review
      - body effect of M2B and M1A gives a current gain near 1 at Vov 0.25 V: runaway or no
        operating point
      - high
-     - M1A at 1/5.7 of the stack's W/L (failures.md 5)
+     - M1A at 1/5.7 of the stack's W/L (failures.md 5); now 1/5.33 with rhigh degeneration (V1)
      - row vtx_loop_gain (bench vtxloop, max 0.5): 0.40 at tt, 0.22 to 0.506, missed at fs,
        pending (signoff run)
    * - DR-3 stacked replica of the network
@@ -88,7 +88,8 @@ Plan review
    * - DR-11 corner allowance assumed
      - A = B = 150 leaves too little reach at ff and sf
      - medium
-     - A = B = 250, set from the measured LSB (failures.md 7)
+     - A = B = 250, set from the measured LSB (failures.md 7); since replaced by the concave law
+       r(x) = (236 + 3x)/(262 + x) (R6)
      - row trim_step (lsb_ppm every corner): 12.3 to 18.6 ppm/C, met (signoff run)
    * - DR-12 sampled trim sweep breaks CI time
      - 114,000 whole-circuit points for one bench
