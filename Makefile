@@ -10,7 +10,7 @@ CELLS := core startup v25gen vsum buf vtx trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all netlist layout extracted rules main test pytest signoff pending trim-sch crossings clean
+.PHONY: all netlist layout extracted rules main test pytest signoff pending trim-sch crossings plots procedure yield budget clean
 all: main
 
 netlist: $(NETLISTS)
@@ -88,6 +88,28 @@ test: netlist layout extracted pytest rules
 	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/signoff-$$name.log; \
 	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# The procedure's target chord slope from the typical model (written into model/procedure.py).
+procedure: netlist layout extracted
+	signoff sim signoff/alcvtref.toml model --corner tt --samples 0 --out build/procedure
+	python3 model/set_target.py build/procedure/spec/model/tt/command.log
+
+# Trim yield of the model over mismatch samples at tt, outside CI (about 60 s a sample on one core).
+YIELD_SAMPLES ?= 300
+yield: netlist layout extracted
+	@mkdir -p build/yield
+	signoff sim signoff/alcvtref.toml model --corner tt --samples $(YIELD_SAMPLES) -j $(SIGNOFF_JOBS) \
+	  --out build/yield/run > build/yield/run.log 2>&1 || true
+	set -o pipefail; python3 model/yield_report.py build/yield/run/spec/model --csv build/yield/samples.csv \
+	  --terms build/yield/terms.csv | tee build/yield/report.txt
+
+# Error budget from the yield samples and the model bench's corner runs of the last signoff run.
+budget:
+	set -o pipefail; python3 model/budget.py build/yield/terms.csv build/signoff/alcvtref/spec/model | tee build/yield/budget.md
+
+# datasheet plots from the last signoff run and the yield samples
+plots:
+	python3 doc/plots.py build/signoff/alcvtref/spec --yield build/yield/samples.csv --out doc
 
 clean:
 	rm -rf build

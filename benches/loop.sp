@@ -19,10 +19,11 @@ Rt2 0 t2 10k
 Rt1 0 t1 10k
 Rt0 0 t0 10k
 .options method=gear reltol=1e-4 rshunt=1e12
-* Initial guesses for the buffer's first-stage nodes and its output. From a cold start Newton begins
+* Initial guesses for the buffer's first-stage nodes, its output, VREFC and VTHN. From a cold start Newton begins
 * with the follower's feedback input at 0 V, the loop railed and the cascode nodes between off devices
-* free to run away (the kit's PSP has no voltage limiting); the solution does not depend on them.
-.nodeset v(x1.xbuf.x)=0.6 v(x1.xbuf.d)=0.9 v(vref)=0.7
+* free to run away (the kit's PSP has no voltage limiting); at ss MOS with bcs passives the
+* operating point was not found without the last two. The solution does not depend on them.
+.nodeset v(x1.xbuf.x)=0.6 v(x1.xbuf.d)=0.9 v(vref)=0.7 v(x1.vrefc)=0.7 v(x1.vthn)=0.55
 .control
 set num_threads=1
 save v(vref) i(vi) v(ityp) @n.x1.xsum.xmpf.nsg13_hv_pmos[ids]
@@ -51,6 +52,10 @@ meas ac dc_gain_db find tmag at=10
 if $?core_ok
   let pm_deg = 180 + ph_ugf
   print pm_deg ugf_hz dc_gain_db
+  * loop gain for the datasheet, left only by a run with a figure
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.txt tmag tph
 else
   echo "core current out of its window: no figure"
 end

@@ -9,11 +9,15 @@ from pathlib import Path
 # ---- Trim mirror and procedure (architecture.md, trim; DR-11) ---------------------------
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cells"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from trim_gen import A, B, P, Q, CODE_MAX  # noqa: E402  mirror law r(x) = (A + P x)/(B + Q x)
+from model import procedure as production  # noqa: E402  the production trim procedure
 CODES = tuple(range(CODE_MAX + 1))
-T1 = -40.0              # production trim temperatures, C
-T2 = 125.0
-BOX_SPAN_C = 165.0      # -40..125 C
+T1 = production.T1      # production trim temperatures, C
+T2 = production.T2
+BOX_LO_C = -40.0        # box TC range
+BOX_HI_C = 125.0
+BOX_SPAN_C = BOX_HI_C - BOX_LO_C
 
 GRID_5C = tuple(-40.0 + 5.0 * i for i in range(34))     # full sweep, 34 points
 GRID_15C = tuple(-40.0 + 15.0 * i for i in range(12))   # mismatch samples (DR-12), 12 points
@@ -23,6 +27,7 @@ SAMPLE_REACH = 2        # a mismatch sample sweeps the procedure's code +-2
 # DC sweep follows the solution in small steps, where one jump of 165 C or a fresh operating point
 # at -40 C can fail to converge.
 SIM_GRID = GRID_5C
+assert all(any(abs(t - g) < 1e-9 for g in SIM_GRID) for t in GRID_PROC), "tester temperatures off the 5 C grid"
 
 # ---- Validity (DR-9, DR-10) ----------------------------------------------------------
 
@@ -142,7 +147,7 @@ def box_tc_ppm(temps, vref):
     vref = _finite(vref, "box TC VREF")
     if len(vref) != len(temps) or len(vref) < 2:
         raise MeasureError("box TC: %d temperatures, %d VREF points" % (len(temps), len(vref)))
-    if abs(temps[0] - T1) > TEMP_TOL_C or abs(temps[-1] - T2) > TEMP_TOL_C:
+    if abs(temps[0] - BOX_LO_C) > TEMP_TOL_C or abs(temps[-1] - BOX_HI_C) > TEMP_TOL_C:
         raise MeasureError("box TC: sweep runs %g..%g C, not -40..125 C" % (temps[0], temps[-1]))
     mean = sum(vref) / len(vref)
     if mean <= 0:
@@ -310,16 +315,19 @@ def same_points(a, b, tol_v=1e-6, tol_rel=1e-6):
                                "gave %.9g V, %.6g A" % (a.code, vb, ib, va, ia))
 
 
-def procedure(sw0, sw31):
-    """(x*, code) of the production procedure from the two-temperature sweeps of codes 0 and 31."""
+def procedure(sw0, sw31, target_ppm=None):
+    """(x*, code) of the production procedure from the two-temperature sweeps of codes 0 and 31
+    (target_ppm 0 gives the zero-chord code; None the procedure's own target)."""
     if sw0.code != 0 or sw31.code != CODE_MAX:
         raise MeasureError("procedure: needs codes 0 and 31, got %d and %d" % (sw0.code, sw31.code))
-    s = []
     for sw in (sw0, sw31):
         if len(sw.temps) != 2 or abs(sw.temps[0] - T1) > TEMP_TOL_C or abs(sw.temps[1] - T2) > TEMP_TOL_C:
             raise MeasureError("procedure: code %d not at exactly %g and %g C" % (sw.code, T1, T2))
-        s.append(chord_slope(sw.vref[0], sw.vref[1]))
-    return solve_code(s[0], s[1])
+    try:
+        return production.code_from_readings(sw0.vref[0], sw0.vref[1], sw31.vref[0], sw31.vref[1],
+                                             target_ppm)
+    except production.ProcedureError as e:
+        raise MeasureError("procedure: %s" % e)
 
 
 # ---- ngspice output ----------------------------------------------------------------------
@@ -398,28 +406,34 @@ def dc_args(grid):
     return "%g %g %g" % (grid[-1], grid[0], -step)   # swept from hot to cold (see deck_text)
 
 
-def deck_text(title, header, netlist, top, runs):
-    """The bench deck: header, leaf cells, top; supply through 1 ohm, trim pins through 10 kohm,
-    100 pF on VREF; per run: set the pins, sweep temperature, write NAME.txt."""
+def reference_lines(title, header, netlist, top, code=0, supply="{vdd}"):
+    """Header, leaf cells, top; supply through 1 ohm, trim pins at CODE through 10 kohm, 100 pF on
+    VREF: the reference as every bench of this file loads it."""
     lines = [
         "* " + title,
         '.include "%s"' % header,
         '.include "%s"' % netlist,
         '.include "%s"' % top,
-        "Vsup vsup 0 {vdd}",
+        "Vsup vsup 0 %s" % supply,
         "Rsup vsup vdd_ic 1",
     ]
-    for n in PIN_SOURCES:
+    for n, b in zip(PIN_SOURCES, bits(code)):
         pin = n[:-1]
-        lines.append("V%s %s 0 0" % (pin, n))
+        lines.append("V%s %s 0 %s" % (pin, n, "{vdd}" if b else "0"))
         lines.append("R%s %s %s 10k" % (pin, n, pin))
-    lines += [
+    return lines + [
         "xdut vdd_ic 0 vref t4 t3 t2 t1 t0 alcvtref",
         "Cl vref 0 100p",
         ".options method=gear reltol=1e-4 rshunt=1e12",
         # Initial guesses for the buffer's first-stage nodes: its high-gain loop is where Newton
         # gets lost at a cold start; the solution does not depend on them.
         ".nodeset v(xdut.xi.xbuf.x)=0.6 v(xdut.xi.xbuf.d)=0.9",
+    ]
+
+
+def deck_text(title, header, netlist, top, runs):
+    """The bench deck: the reference; per run: set the pins, sweep temperature, write NAME.txt."""
+    lines = reference_lines(title, header, netlist, top) + [
         ".control",
         "set num_threads=1",
         "option numdgt=12",
@@ -495,14 +509,16 @@ def procedure_runs():
 
 
 def run_procedure_then(env, deck_name, title, runs):
-    """The procedure in a first deck, then the procedure again with RUNS(code) in a second.
+    """The procedure in a first deck, then the procedure again with RUNS(code, zero-chord code) in
+    a second.
 
     The repeat must give the first deck's points, so both decks are the same circuit and draw.
     Returns (x*, code, sweeps of the first deck, sweeps of the second).
     """
     first, _ = simulate(env, deck_name + "_1", title, procedure_runs())
     x, code = procedure(first["proc_c00"], first["proc_c31"])
-    second, _ = simulate(env, deck_name + "_2", title, procedure_runs() + runs(code))
+    _, code0 = procedure(first["proc_c00"], first["proc_c31"], 0.0)
+    second, _ = simulate(env, deck_name + "_2", title, procedure_runs() + runs(code, code0))
     for name in ("proc_c00", "proc_c31"):
         same_points(first[name], second[name])
     return x, code, first, second
@@ -531,7 +547,7 @@ def read_env(environ=None):
     if not workdir.is_dir():
         raise MeasureError("SIGNOFF_DIR: %s is not a folder" % workdir)
     corner = need("SIGNOFF_CORNER")
-    icore_typ_a(corner, T1)
+    icore_typ_a(corner, BOX_LO_C)
     vdd = _number(need("SIGNOFF_VDD").strip(), "SIGNOFF_VDD")
     if not (math.isfinite(vdd) and vdd > 0):
         raise MeasureError("SIGNOFF_VDD %r" % environ["SIGNOFF_VDD"])

@@ -34,6 +34,11 @@ if $?core_ok
   let psrr_db = -gain_100k
   let psrr_dc_db = -gain_dc
   print psrr_db psrr_dc_db
+  * rejection curve for the datasheet, left only by a run with a figure
+  let rejection_db = -vdb(vref)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr.txt rejection_db
 else
   echo "core current out of its window: no figure"
 end

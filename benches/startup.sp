@@ -23,7 +23,7 @@ Rt0 0 t0 10k
 .tran 0.2u {tramp + 550u}
 .control
 set num_threads=1
-save v(vref) v(ityp) v(x1.xi.vrefc) v(x1.xi.xsum.x) v(trn) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
+save v(vdd) v(vref) v(ityp) v(x1.xi.vrefc) v(x1.xi.xsum.x) v(trn) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 run
 let nn = length(time)
 let t50 = v(trn)[0] + 50u
@@ -45,6 +45,10 @@ print icore_ua vfin track_mv vrefc_pp_mv x_pp_mv
 if (ratio > 0.5) & (ratio < 2) & (track_mv < 20) & (vrefc_pp_mv < 1) & (x_pp_mv < 1)
   let settle_err_pct = abs(v50 - vfin) / vfin * 100
   print settle_err_pct
+  * waveforms for the datasheet, left only by a run with a figure
+  set wr_singlescale
+  set wr_vecnames
+  wrdata startup.txt v(vdd) v(vref)
 else
   echo "core current out of its window, VREF not following VREFC, or VREFC or X not quiet: no figure"
 end

@@ -16,6 +16,9 @@ def nominal(env):
     tcs = {c: m.box_tc_ppm(sw.temps, sw.vref) for c, sw in by_code.items()}
     tc, code = m.best_tc(tcs)
     step_min, step_max = m.step_range_ppm(slopes)
+    (env.workdir / "slopes.txt").write_text(
+        "# code slope_ppm box_tc_ppm (%s)\n" % env.corner
+        + "".join("%d %.4f %.4f\n" % (c, slopes[c], tcs[c]) for c in m.CODES))
     icore = [i for sw in by_code.values() for i in sw.icore]
     return [
         ("lsb_ppm", m.lsb_ppm(slopes)),
@@ -33,13 +36,18 @@ def nominal(env):
 
 
 def sample(env):
-    _, _, _, second = m.run_procedure_then(
-        env, "trimsweep", TITLE,
-        lambda c: [m.Run("sweep_c%02d" % k, k, m.GRID_15C) for k in m.sample_codes(c)])
+    def runs(code, code0):
+        codes = sorted(set(m.sample_codes(code)) | {code0})
+        return [m.Run("sweep_c%02d" % k, k, m.GRID_15C) for k in codes]
+
+    _, proc_code, first, second = m.run_procedure_then(env, "trimsweep", TITLE, runs)
+    _, code0 = m.procedure(first["proc_c00"], first["proc_c31"], 0.0)
     tcs = {sw.code: m.box_tc_ppm(sw.temps, sw.vref)
            for name, sw in second.items() if name.startswith("sweep_")}
     tc, code = m.best_tc(tcs)
-    return [("best_tc_ppm", tc), ("best_code", code)]
+    return [("best_tc_ppm", tc), ("best_code", code),
+            ("proc_code", proc_code), ("proc_tc_ppm", tcs[proc_code]),
+            ("chord0_code", code0), ("chord0_tc_ppm", tcs[code0])]
 
 
 def measure(env):

@@ -235,6 +235,13 @@ Review of the first cut
      - low
      - the row now judges the bow of X - VTHN about its end-to-end line and its change with code
      - own rows x_vthn and x_vthn_code (signoff run)
+   * - x_vthn out of reach
+     - the bow of X - VTHN is 1.0 to 1.8 mV (0.5 allowed) because MF's drain DF sits only 0.43 to
+       0.56 V above X while M1A's drain is at VDD
+     - low
+     - kept: a weaker MSH (1/8 or 2/8 um) meets the row but costs 2.9 to 8.9 ppm/C of box TC at
+       the best code, since the bow opposes VREF's residual curvature (failures.md 28)
+     - three attempts in doc/attempts/x_vthn_1.md to _3.md, named as the rows' out_of_reach
 
 Reviews of the changes
 ----------------------
@@ -273,9 +280,11 @@ case.
        against the law's 1.0216 and 1.1229; a 0.5 um finger carries 1.36, 1.17 and 1.07 times the
        current per um of a 1 um finger at -40, 27 and 125 C
      - medium
-     - open: one finger width for the sides and the units changes the reach and needs the refit
-       of T1; the procedure's error from the written law is at most 0.14 LSB
-     - trimsweep at every corner measures the steps as built
+     - the procedure's target chord slope is taken from the typical model, whose ratio r(code, T)
+       comes from the bias block as built, so the law's departure is carried into the target
+       (18.23 ppm/C) rather than redrawn; the fingers stay as they are
+     - rows tc_typ, tc_trimmed and trim_cover (signoff run), the procedure's code against the best
+       code at every corner; model tests on a trim 3 % off its law (tests/test_model.py)
    * - T3 the dump node floats at code 31
      - tt, 27 C: CD 2.87 V at code 0, 0.47 V at code 31, where MDC carries no current
      - low
@@ -303,7 +312,12 @@ Changes to the plan, with their reasons
   units to the output side and a group of B units to the diode side, or both to a dump node CD
   (failures.md 7, 19). The law is concave so the steps stay even where V25 bends.
 - **startup**: weak injectors and 150 fF on SEN (failures.md 9).
-- **trim procedure**: -40 and 125 C with a zero chord-slope target (second review, case 3).
+- **trim procedure**: -40 and 125 C, codes 0 and 31, solved through the written law r(x) for a
+  target chord slope of 18.23 ppm/C of the mean reading, not zero (failures.md 29). The target is
+  the one at which the procedure, run on the typical model's four readings, returns the model's
+  best continuous code (12.74 at tt); it is fixed once (`make procedure`) and is the same at every
+  corner and on every part. -40 and 125 C stay: the widest span makes the code least sensitive to
+  the tester's reading error, and the cold insertion is kept in the flow.
 - **zerostart**: released from an operating point solved with the ``.ic`` nodes held, not with
   ``uic`` (R1).
 - **iref_vthp**: recast on Vsg of the stack's top diode MS1 (failures.md 14). With own wells the
@@ -321,3 +335,11 @@ Changes to the plan, with their reasons
   interdigitated.
 - **extraction**: the benches simulate Magic's extraction of the core with parallel fingers
   merged (layout/merge_fingers.py, failures.md 26).
+- **model**: the Python model (model/) is fitted from three block runs at each corner: the bias
+  block (core, startup and v25gen with I25 into a 0.7 V source and IGP held at PR), vsum alone on
+  the bias block's nets, and buf alone on the model's VREFC. Its own rows are model_reversals,
+  model_proc_tc, model_tests and the stretch row model_yield30.
+- **area**: the drawn core is 0.126 mm2, four times the plan's 0.03 mm2, mostly the trim array
+  (MA and MB of 236 and 262 unit widths and the 31 A and 31 B units, every device 16 um long, with
+  dummies and the HV spacing). The other blocks are not drawn;
+  doc/datasheet.md gives their estimate.

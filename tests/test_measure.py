@@ -180,7 +180,7 @@ def test_procedure_from_two_temperature_sweeps():
 
     def sw(c):
         return make_sweep(c, m.GRID_PROC, [1 + b * (m.ratio(c) - m.ratio(20.2)) * (t - 27) for t in m.GRID_PROC])
-    x, code = m.procedure(sw(0), sw(31))
+    x, code = m.procedure(sw(0), sw(31), 0.0)
     assert (x, code) == (pytest.approx(20.2, abs=1e-9), 20)
     with pytest.raises(m.MeasureError):
         m.procedure(sw(31), sw(0))
@@ -467,7 +467,8 @@ def test_second_deck_must_repeat_the_procedure(tmp_path, monkeypatch):
              "t_2": {"proc_c00": proc(0), "proc_c31": proc(31, 1e-5),
                      "sweep_c20": make_sweep(20, m.GRID_5C, line(5, 1.0))}}
     monkeypatch.setattr(m, "simulate", lambda env, name, title, runs: (decks[name], VDD))
-    runs = lambda c: [m.Run("sweep_c%02d" % c, c, m.GRID_5C)]  # noqa: E731
+    monkeypatch.setattr(m.production, "TARGET_PPM", 0.0)
+    runs = lambda c, c0: [m.Run("sweep_c%02d" % c, c, m.GRID_5C)]  # noqa: E731
     with pytest.raises(m.MeasureError, match="repeat"):
         m.run_procedure_then(fake_env(tmp_path), "t", "t", runs)
     decks["t_2"]["proc_c31"] = proc(31)
@@ -572,6 +573,19 @@ def ref_slope(temps, code):
     return np.polyfit(np.array(temps), v, 1)[0] / v.mean() * 1e6
 
 
+def stub_procedure_x(target_ppm):
+    """The stub's procedure code for a target chord slope: its bow has no chord, so the chord slope
+    is V0 G 1e-6 (r(x) - r(13.4)), set equal to target 1e-6 times the mean of the four readings."""
+    readings = [stub_vref(t, c) for c in (0, 31) for t in (-40.0, 125.0)]
+    r_star = (236 + 3 * STUB_X) / (262 + STUB_X) + target_ppm * sum(readings) / 4 / (STUB_V0 * STUB_G)
+    return (r_star * 262 - 236) / (3 - r_star)
+
+
+def test_stub_procedure_x_known_answers():
+    assert stub_procedure_x(0.0) == pytest.approx(13.4, abs=1e-9)
+    assert stub_procedure_x(15.0) > 14.0 > 13.0 > stub_procedure_x(-15.0)
+
+
 def run_bench(tmp_path, bench, seed="", top=STUB):
     """Run a bench as sign-off does, at tt, 3.3 V; return (exit code, {figure: value}, stdout)."""
     init = tmp_path / "init"
@@ -599,10 +613,14 @@ def test_trim_bench_on_stub(tmp_path):
     0.61 uA at -40 C to 1.51 uA at 125 C."""
     rc, f, out = run_bench(tmp_path, "trim.py")
     assert rc == 0, out
-    assert set(f) == {"code", "code_unclamped", "box_tc_ppm", "icore_min_ua", "icore_max_ua"}
-    assert f["code"] == 13
-    assert f["code_unclamped"] == pytest.approx(13.4, abs=1e-4)
-    assert f["box_tc_ppm"] == pytest.approx(ref_box(m.GRID_5C, 13), rel=1e-5)
+    assert set(f) == {"code", "code_unclamped", "box_tc_ppm", "chord0_code", "chord0_tc_ppm",
+                      "icore_min_ua", "icore_max_ua"}
+    x = stub_procedure_x(m.production.TARGET_PPM)
+    assert f["code_unclamped"] == pytest.approx(x, abs=1e-4)
+    assert f["code"] == round(x)
+    assert f["box_tc_ppm"] == pytest.approx(ref_box(m.GRID_5C, round(x)), rel=1e-5)
+    assert f["chord0_code"] == 13
+    assert f["chord0_tc_ppm"] == pytest.approx(ref_box(m.GRID_5C, 13), rel=1e-5)
     assert f["icore_min_ua"] == pytest.approx(0.61, rel=1e-2)
     assert f["icore_max_ua"] == pytest.approx(1.51, rel=1e-2)
 
@@ -628,13 +646,18 @@ def test_trimsweep_nominal_on_stub(tmp_path):
 
 
 def test_trimsweep_sample_on_stub(tmp_path):
-    """trimsweep with seed 7 and mismatch models: best of codes 11..15 on the 15 C grid, two figures only."""
+    """trimsweep with seed 7 and mismatch models: best of the procedure's code +-2 and the zero-chord
+    code on the 15 C grid, and the box TC at both codes."""
     rc, f, out = run_bench(tmp_path, "trimsweep.py", seed="7")
     assert rc == 0, out
-    assert set(f) == {"best_tc_ppm", "best_code"}
-    tcs = {c: ref_box(m.GRID_15C, c) for c in range(11, 16)}
+    assert set(f) == {"best_tc_ppm", "best_code", "proc_code", "proc_tc_ppm", "chord0_code", "chord0_tc_ppm"}
+    code = round(stub_procedure_x(m.production.TARGET_PPM))
+    codes = set(range(code - 2, code + 3)) | {13}
+    tcs = {c: ref_box(m.GRID_15C, c) for c in codes}
     assert f["best_code"] == min(tcs, key=tcs.get) == 13
     assert f["best_tc_ppm"] == pytest.approx(tcs[13], rel=1e-5)
+    assert f["proc_code"] == code and f["proc_tc_ppm"] == pytest.approx(tcs[code], rel=1e-5)
+    assert f["chord0_code"] == 13 and f["chord0_tc_ppm"] == pytest.approx(tcs[13], rel=1e-5)
 
 
 @pytest.mark.parametrize("bench", ["trim.py", "trimsweep.py"])

@@ -1,0 +1,8 @@
+* The cells of bench startup
+* core, extracted by the project
+* core
+.subckt core VDD VSS VTHN
+.ends core
+* buf
+.subckt buf VDD VSS INP OUT
+.ends buf

@@ -81,6 +81,14 @@ no operating point at one of them with 33 pF, which stays in signoff/pending.
     make          # netlists, the core's layout and extraction, then the main job: the trim procedure at tt and Vref(T)
     make test     # what CI runs: netlists, layout, extraction, pytest, own rule scripts, every signoff configuration
 
+Longer runs outside CI, each recorded in doc/datasheet.md or doc/crossings.md:
+
+    make procedure   # the procedure's target chord slope from the typical model (writes model/procedure.py)
+    make yield       # the model's trim yield over 300 mismatch samples at tt (build/yield/)
+    make budget      # the error budget from those samples and the last signoff run's model corners
+    make plots       # the datasheet's plots (doc/plot_*.png) from the last signoff run and the yield
+    make crossings   # each block's shortest bench where the corner ranges cross
+
 The project needs the sign-off command `signoff` (installed on this machine; `signoff help`),
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
@@ -99,15 +107,20 @@ alcvtref_core SIGNOFF PASS (run on this machine, 2026-12-25).
     rules/      own rule scripts: LU.b on every part of N+, wide-metal spacing; the device-range check
     benches/    plain ngspice decks (line, psrr, loop, startup, zerostart, idd; blocks/ for the review
                 rows; core/ for the core alone) and the command benches trim.py, trimsweep.py,
-                blocks/vsumloop.py with benches/measure.py
-    tests/      pytest of the measurement code, the rule scripts, the device-range check, the
-                finger merge and zerostart's gates; tests/cases (own inputs, stand-in tops);
+                vrefmodel.py (bench model), modeltests.py, blocks/vsumloop.py with benches/measure.py
+    model/      the Python model: blocks.py (fits of the block runs), vref.py (Vref and the trim),
+                noise.py (.noise at VREF), procedure.py (the production trim procedure),
+                set_target.py, yield_report.py, budget.py
+    tests/      pytest of the measurement code, the model, the procedure, the noise integration,
+                the yield and budget scripts, the plots, the rule scripts, the device-range check,
+                the finger merge and zerostart's gates; tests/cases (own inputs, stand-in tops);
                 tests/faults (planted bugs)
     signoff/    alcvtref.toml (every row), alcvtref_core.toml (the drawn core), the locked
                 alcvtref.limits.toml, pending; extract/ (Magic's extraction for make extracted) and
                 crossings/ (make crossings), which CI does not run as configurations
-    doc/        design_review.rst (review tables, plan changes), failures.md, crossings.md,
-                attempts/ (recorded attempts), core_layout.png
+    doc/        datasheet.md with its plots (plot_*.png, made by doc/plots.py; core_layout.png by
+                layout/png.py), design_review.rst (review tables, plan changes), failures.md,
+                crossings.md, attempts/ (recorded attempts)
 
 cells/buf.sch was first typed out during its design by a short script that is not kept, and has
 been edited by hand since; the other schematics but trim.sch are written by hand.

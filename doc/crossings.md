@@ -30,7 +30,7 @@ build/crossings/.
 | zerostart (startup): error 50 us after release, -40 and 125 C | 0 %, 0 % | 0 %, 0 % | 0 %, 0 % | startup_zero <= 1 %, met |
 | iref (v25gen): Iref R against Vsg1 | 0.932 | 0.889 | 0.884 | iref_vthp 0.8..1.1, met |
 | xvthn (vsum): bow, change with code (mV) | 1.83, 1.20 | 1.31, 0.97 | 1.41, 0.89 | x_vthn, x_vthn_code: missed, as at the locked corners (pending) |
-| loop (buf): phase margin at 10, 33, 100 pF (deg) | 82.0, 77.4, 65.7 | 83.4, no figure, 73.5 | 84.1, 80.6, 71.1 | phase_margin >= 50 |
+| loop (buf): phase margin at 10, 33, 100 pF (deg) | 82.0, 77.4, 65.7 | 83.4, no figure (79.7 with the added guesses, below), 73.5 | 84.1, 80.6, 71.1 | phase_margin >= 50 |
 | trimsweep (trim), nominal: best box TC, its code, steps (ppm/C) | | 30.9 at code 4, 13.7 to 15.3 | 50.6 at code 23, 12.6 to 15.0 | trim_step, trim_monotonic, best code under 60: met |
 
 At ss_bcs the slope at code 0 is -66 ppm/C, so the zero-slope code sits near 4, four codes from
@@ -38,7 +38,12 @@ the low end of the trim; at ff_wcs the slope at code 31 is +79 ppm/C (zero near 
 
 At ss_bcs with 33 pF the loop bench found no operating point ("timestep too small" in ngspice's
 transient fallback, failures.md 13); the 10 and 100 pF runs of the same corner gave 83.4 and 73.5
-degrees. That case stands in signoff/pending under `crossings`. No block stopped working at a
+degrees. With two more initial guesses in benches/loop.sp (VREFC 0.7 V, VTHN 0.55 V) the case
+solves: `signoff sim signoff/crossings/alcvtref_crossings.toml loop --corner
+ss_bcs,fast_hot_low,ff_wcs` gave 83.4, 79.7 and 73.5 degrees at ss_bcs (10, 33, 100 pF), 65.7 to
+84.1 degrees over the three crossings, and the locked corners stayed at 65.8 to 84.9 degrees
+(`signoff sim signoff/alcvtref.toml loop --corner tt,ss,ff,sf,fs`), the same as before. The x_vthn
+rows miss at the crossings as at the corners; they are recorded out of reach (doc/attempts). No block stopped working at a
 crossing; the loop current ran from 0.79 uA (ff_wcs, 27 C) to 1.85 uA (fast_hot_low, 125 C), inside
 the benches' window.
 

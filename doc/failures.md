@@ -132,3 +132,42 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
 27. **DRC M1.b on the drawn core after a row grew taller** (a clean-clone CI run). A tie's stub
     ended 0.1 um above the row's base while the ptap1 PCell, drawn taller for that row, starts its
     Metal1 0.11 um up, so a 10 nm notch was left. Fix: a tie's stub reaches the middle of the tie.
+28. **Removing X - VTHN's bow made the trimmed TC worse.** With MSH at 1/8 or 2/8 um (2/4 um kept),
+    MF stays saturated, the bow falls to 0.09 to 0.40 mV and x_vthn is met, but the box TC at the
+    best code rises by 2.9 to 8.9 ppm/C (sf 48.6 against 43.2). The bow is convex and opposes the
+    curvature that VTHN + V25 leaves after the slope trim. Fix: none; MSH stays 2/4 and x_vthn is
+    recorded out of reach (doc/attempts/x_vthn_1.md to _3.md).
+29. **The zero-chord procedure missed the best code by one or two codes** (tt 12 against 13, sf 17
+    against 18, fs 6 against 7; 35.9 against 32.2 ppm/C at tt). The residual after the slope trim is
+    S-shaped, so the best box has a positive chord slope. On the extracted core's trim sweeps of
+    the last clean-clone run, a target chord slope of +15 ppm/C picks the best code at all five
+    corners. Fix: the procedure aims at the chord slope of the typical model's best box
+    (model/procedure.py).
+30. **.noise stopped at once** ("Noise input source vsup has no AC value"). Fix: `ac 1` on the
+    supply source of the noise deck (model/noise.py); the output noise does not depend on it.
+31. **The noise raw file held the integrated plot, not the spectra.** ngspice numbers its noise
+    plots after the analyses that ran before. Fix: `setplot previous` right after `noise`, and the
+    parser checks the plot's name.
+32. **ngspice's per-device integrated noise is wrong for the kit's OSDI devices** (buf xm4c 5.9 mV
+    against 27.6 uV from its own spectrum, 127 uV in all). Fix: only the spectra are read, the
+    integral is taken in Python, and the devices must add up to the total spectrum within 0.1 %.
+33. **.noise refused under `option klu`.** Fix: the noise deck sets `option sparse`.
+34. **The loop bench found no operating point at ss MOS with bcs passives, 33 pF** (a crossing).
+    Fix: initial guesses for VREFC and VTHN beside the buffer's (benches/loop.sp); the figures at
+    the locked corners are unchanged.
+35. **The model's V25 law missed the vsum block by 0.67 mV at 125 C** with V25 quadratic in I25.
+    At 125 C the triode carries V25 at up to half its overdrive. Fix: the triode law
+    I25 Rtri = V25 - V25^2 / (2 Vov), fitted per temperature (largest miss 46 uV over the corners
+    and samples run).
+36. **The model's bias block took 61 s for its 32 codes.** Each code's operating point needs
+    dynamic gmin stepping (about 1450 Newton iterations). Nodesets, gminfactor and a nested sweep
+    gave nothing. Fix: no `reset` between the runs of a block deck (same results, 11 s less).
+37. **With trim_bit_swapped at ss the model bench printed no figure**: the procedure found no code
+    ("needs r = -0.149") and its error voided the run, which is no catch. Fix: without a procedure
+    code only the procedure's figures are left out; the rest stand and the rows on those fail.
+38. **modeltests printed spurious figures** (`want=0.55`): pytest's tracebacks have
+    `name = value` lines, and sign-off reads both stdout and stderr. Fix: pytest's report goes to
+    pytest.log in the run folder.
+39. **The whole-circuit DC sweep settles slightly off its own operating point** (I25 2.4e-4 high
+    once the sweep leaves its start, even at reltol 1e-6, only with buf in the circuit). It puts
+    -30 to -120 uV into model_fit, which stays at 0.10 to 0.16 mV. Not traced further.
