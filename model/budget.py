@@ -90,27 +90,28 @@ ROWS = (
 
 
 def budget(samples, corners):
-    """rows (group, label, unit, tt, corner low, corner high, sample mean, sample sigma, sample worst)"""
+    """rows (group, label, unit, tt, corner low, corner high, sample mean, sample sigma, sample low,
+    sample high)"""
     terms = [derived(s) for s in samples]
     at = {c: derived(f) for c, f in corners.items()}
     out = []
     for group, key, label, unit in ROWS:
         values = [t[key] for t in terms]
         spread = [at[c][key] for c in CORNERS]
-        worst = max(values, key=abs)
         sigma = statistics.stdev(values) if len(values) > 1 else 0.0
         out.append((group, label, unit, at["tt"][key], min(spread), max(spread),
-                    statistics.fmean(values), sigma, worst))
+                    statistics.fmean(values), sigma, min(values), max(values)))
     return out
 
 
 def markdown(rows, samples, corners):
     line = corners["tt"]["line_mv_per_v"] * SUPPLY_SPAN_V
     noise = corners["tt"]["noise_uv_01_10"]
-    head = ("| Contributor | Unit | tt | Corners | Mismatch mean | Mismatch sigma | Worst of %d |\n"
+    head = ("| Contributor | Unit | tt | Corners | Mismatch mean | Mismatch sigma | Range over %d samples |\n"
             "|---|---|---|---|---|---|---|\n" % samples)
-    text = head + "".join("| %s | %s | %.2f | %.2f to %.2f | %.2f | %.2f | %.2f |\n" % (label, unit, tt, lo, hi, mean, sd, worst)
-                          for _, label, unit, tt, lo, hi, mean, sd, worst in rows)
+    text = head + "".join("| %s | %s | %.2f | %.2f to %.2f | %.2f | %.2f | %.2f to %.2f |\n"
+                          % (label, unit, tt, lo, hi, mean, sd, low, high)
+                          for _, label, unit, tt, lo, hi, mean, sd, low, high in rows)
     text += ("| Line, 3.0 to 3.6 V, 27 C, code 16 | mV | %.2f | %.2f to %.2f | | | |\n"
              % (line, min(c["line_mv_per_v"] for c in corners.values()) * SUPPLY_SPAN_V,
                 max(c["line_mv_per_v"] for c in corners.values()) * SUPPLY_SPAN_V))

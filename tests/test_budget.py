@@ -38,7 +38,7 @@ def test_worst_sample_in_either_order(tmp_path, order):
     corners(tmp_path / "model")
     rows = bd.budget(bd.read_terms(tmp_path / "terms.csv"), bd.read_corners(tmp_path / "model"))
     trimmed = [r for r in rows if r[1].startswith("Box TC at the procedure")][0]
-    assert trimmed[-1] == 50.0 and trimmed[-3] == pytest.approx(30.0)
+    assert trimmed[-2:] == (10.0, 50.0) and trimmed[-4] == pytest.approx(30.0)
 
 
 def test_missing_column_or_corner_fails(tmp_path):

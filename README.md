@@ -29,38 +29,47 @@ There is no logic: the trim code is a static pin set, and its complements are ma
 inside `trim`. The specification's logic checks (self-checking bench, reset test, OpenROAD flow, a
 logic fault) therefore have nothing to judge.
 
-## Results (corners closed, core drawn and extracted)
+## Results
 
-Figures from `signoff run signoff/alcvtref.toml` with the core (vtx + trim) drawn by
-layout/core.py and simulated from its extraction (Magic's, parallel fingers merged), and the other
-four blocks as xschem schematics, as the specification places them. signoff prints such a row as
-"met on the schematic" because the bench also holds blocks without a layout; no row of this
-configuration can read otherwise while those blocks stay schematics. "tt" is 3.3 V, 27 C. The
-table of every corner is build/signoff/alcvtref/spec/table.md after `make test`; rows not met
-are in signoff/pending.
+The datasheet (doc/datasheet.md) has every figure with its plots, the production trim procedure,
+the trim yield, the error budget, noise and area. The figures below are from
+`signoff run signoff/alcvtref.toml` in a clean-clone CI run of 4e3a128, with the core (vtx + trim)
+drawn by layout/core.py and simulated from its extraction (Magic's, parallel fingers merged), and
+the other four blocks as xschem schematics, as the specification places them. signoff prints such
+a row as "met on the schematic" because the bench also holds blocks without a layout. "tt" is
+3.3 V, 27 C. Rows marked "model" are the Python model's (model/, fitted from block runs at each
+corner); the rest are the circuit's.
 
 | Row (limit) | Figure | Where | Status |
 |---|---|---|---|
-| tc_typ: box TC with the procedure's code (<= 60 ppm/C) | 35.9 ppm/C, code 12 | tt | met |
-| tc_trimmed (<= 60 ppm/C, every corner) | 30.6 to 48.9 ppm/C | all five corners, extracted core | met |
-| tc_trimmed_30, stretch (<= 30 ppm/C) | 30.6 to 48.9 ppm/C | all five | missed (stretch) |
+| tc_typ: box TC with the procedure's code (<= 60 ppm/C) | 32.2 ppm/C, code 13 | tt | met |
+| tc_trimmed (<= 60 ppm/C, every corner) | 25.4 to 43.2 ppm/C | all five corners | met |
+| tc_trimmed_30, stretch (<= 30 ppm/C) | 25.4 to 43.2 ppm/C | all five | met at fs only (stretch) |
 | trim_step (5..20 ppm/C per LSB) | 12.0 to 16.4 | all five | met |
 | trim_monotonic (0 reversals) | 0 | all five | met |
 | trim_cover (<= 60 ppm/C, 20 samples a corner) | 16.5 to 47.3 ppm/C (worst sf, sample 17) | 100 samples | met |
 | line_reg (<= 6 mV) | 0.29 to 0.31 mV | all five, 27 C, code 16 | met |
 | psrr (>= 20 dB at 100 kHz) | 20.3 to 28.5 dB | all five | met |
 | phase_margin (>= 50 deg, 10..100 pF) | 65.8 to 84.9 deg | all five | met |
-| startup_10us (<= 1 %) | 0 % | all five, -40 and 125 C | met |
-| startup_1ms (<= 1 %) | 0 % | all five, -40 and 125 C | met |
-| startup_zero (<= 1 %) | 0 % | all five, -40 and 125 C | met |
+| startup_10us, startup_1ms, startup_zero (<= 1 %) | 0 % | all five, -40 and 125 C | met |
 | idd (<= 50 uA) | 28.8 uA | tt | met |
-| model_fit (<= 1 mV) | not built | | pending |
+| model_fit (<= 1 mV), model against circuit | 0.12 mV | tt (0.11 to 0.16 elsewhere) | met |
+| model_reversals (0), model | 0 | all five | met |
+| model_proc_tc (<= 60 ppm/C), model | 25.9 to 35.2 ppm/C | 20 samples, tt | met |
+| model_yield30, stretch (>= 0.9), model | 0.25 | 20 samples, tt | missed (stretch) |
+| model_tests (0 failed) | 0 | | met |
 
-Own rows of the design review (doc/design_review.rst), same run: v25_slope 820 to 939 uV/K (met);
-vtx_loop_gain 0.22 to 0.40 (met); iref_vthp 0.88 to 0.93 (met); trim_step_min 11.1 ppm/C and
-trim_step_max 17.5 ppm/C (met); vsum_phase_margin 59.0 to 83.3 deg (met); x_vthn 1.0 to 1.8 mV
-(missed, pending); x_vthn_code 0.70 to 1.20 mV (missed at ff, pending). trim_cover's worst sample
-(47.3 ppm/C, sf, sample 17) leaves 12.7 ppm/C to the 60 ppm/C row.
+Own rows of the design review (doc/design_review.rst), same run: v25_slope 820 to 939 uV/K;
+vtx_loop_gain 0.22 to 0.40; iref_vthp 0.88 to 0.93; trim_step_min 11.1 and trim_step_max
+17.5 ppm/C; vsum_phase_margin 59.0 to 83.3 deg (all met). x_vthn (1.0 to 1.8 mV against 0.5) and
+x_vthn_code (1.20 mV at ff against 1.0) are missed and recorded out of reach: three attempts
+(doc/attempts/x_vthn_1.md to _3.md) meet them only by giving up 3 to 9 ppm/C of box TC.
+
+The production procedure reads VREF at codes 0 and 31 at -40 and 125 C and solves for a target
+chord slope of 18.23 ppm/C, taken once from the typical model. Against the zero-chord code it
+gains 2.5 to 9.6 ppm/C at the five corners on the circuit, and 7.8 ppm/C on average over 300
+mismatch samples of the model (`make yield`), where 100 % of the samples meet 60 ppm/C and 11 %
+meet 30 ppm/C.
 
 The drawn core (`signoff run signoff/alcvtref_core.toml`): DRC clean with the kit's KLayout deck,
 LVS matching the core's schematic, extraction checked against Magic's capacitance, its own row
@@ -69,12 +78,10 @@ caught by LVS. The own rule scripts (rules/lu_b.py, rules/metal_space.py) find n
 The core measures 1.26e5 um2 (signoff's core.area_um2), most of it the trim array; doc/core_layout.png
 shows it.
 
-Planted faults caught: trim_bit_swapped (trim_monotonic; the patch changes the schematic and the
-layout follows it, since layout/core.py draws from the core's netlist), startup_never_injects
-(startup_zero) and core_unit_miswired (LVS in alcvtref_core). Not built yet: the Python model
-(row model_fit), the datasheet and the two model faults. `make crossings` was run outside CI
-(doc/crossings.md): every block works at the three crossing corners; the buffer's loop bench found
-no operating point at one of them with 33 pF, which stays in signoff/pending.
+Planted faults: trim_bit_swapped (caught by trim_monotonic, and as trim_bit_swapped_model by the
+model's model_reversals), startup_never_injects (startup_zero), model_sign and model_step (the
+model's own tests, row model_tests), and core_unit_miswired (LVS in alcvtref_core). `make
+crossings` was run outside CI (doc/crossings.md): every block works at the three crossing corners.
 
 ## Use
 
@@ -93,10 +100,12 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
-installs what it uses and calls `make test`. On a clean clone of c8ccc5c with an empty HOME,
-`.ci/run` took 1520 s on 8 cores (the alcvtref rows 1150 s, its two faults 333 s) and exited 0:
-alcvtref ended SIGNOFF OPEN (model_fit, x_vthn and x_vthn_code open, each in signoff/pending) and
-alcvtref_core SIGNOFF PASS (run on this machine, 2026-12-25).
+installs what it uses and calls `make test`. On a clean clone of 4e3a128 with an empty HOME,
+`.ci/run` took 2025 s on 8 cores (the alcvtref rows 1211 s, its five faults 762 s) and exited 0,
+over the 30 minutes that CI aims at: the model bench (five corners and 20 mismatch samples) and
+the fault trim_bit_swapped_model, which rebuilds the core and reruns the model at every corner,
+added about 8 minutes. alcvtref ended SIGNOFF OPEN (x_vthn and x_vthn_code, recorded out of
+reach, in signoff/pending) and alcvtref_core SIGNOFF PASS (run on this machine, 2026-12-25).
 
 ## Tree
 

@@ -171,3 +171,8 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
 39. **The whole-circuit DC sweep settles slightly off its own operating point** (I25 2.4e-4 high
     once the sweep leaves its start, even at reltol 1e-6, only with buf in the circuit). It puts
     -30 to -120 uV into model_fit, which stays at 0.10 to 0.16 mV. Not traced further.
+40. **VREF follows the supply during a slow ramp** (found in the datasheet's start-up plot, not
+    by a row). On the 1 ms ramp at tt VREF climbs to about 1.4 V while VDD passes 1.2 to 2 V, then
+    falls to 0.72 V; on the 10 us ramp it overshoots to about 1.0 V at -40 C. Cause not traced.
+    Open: the rows judge VREF 50 us after the ramp and are met; doc/datasheet.md states the
+    hazard.
