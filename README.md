@@ -100,8 +100,8 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
-installs what it uses and calls `make test`. On a clean clone of 4e3a128 with an empty HOME,
-`.ci/run` took 2025 s on 8 cores (the alcvtref rows 1211 s, its five faults 762 s) and exited 0,
+installs what it uses and calls `make test`. On a clean clone of f4dfd3b with an empty HOME,
+`.ci/run` took 2029 s on 8 cores (the alcvtref rows 1200 s, its five faults 777 s) and exited 0,
 over the 30 minutes that CI aims at: the model bench (five corners and 20 mismatch samples) and
 the fault trim_bit_swapped_model, which rebuilds the core and reruns the model at every corner,
 added about 8 minutes. alcvtref ended SIGNOFF OPEN (x_vthn and x_vthn_code, recorded out of

@@ -10,7 +10,8 @@ output is buffered and drives 10 to 100 pF.
 - `trim` scales Iref into I25 = r(code) Iref with r(x) = (236 + 3x)/(262 + x), 0.901 to 1.123.
 - `vsum` copies VTHN to its node X and adds V25 = I25 Rtri across a triode NMOS. Rtri rises with
   temperature as 1/mobility, so V25 rises (about +0.87 mV/K at tt) against VTHN's fall (-0.87 mV/K).
-- `buf` is a two-stage Miller follower; `startup` kicks the extractor out of its zero-current state.
+- `buf` is a two-stage Miller follower; `startup` pulls PB and PC down while the extractor's sense copy
+  carries no current, which takes it out of its zero-current state.
 
 Only the slope is trimmed. VREF's value at 27 C and the buffer's offset are not trimmed, and they
 spread with process and mismatch (below). VREF is about 0.72 V at code 16, tt, 27 C.
@@ -36,7 +37,8 @@ spread with process and mismatch (below). VREF is about 0.72 V at code 16, tt, 2
 ## Results
 
 Every figure below is from one `signoff run signoff/alcvtref.toml` (the clean-clone CI run named
-at the end), at the five locked corners (tt 3.3 V 27 C; ss 3.0 V -40 C; ff 3.6 V 125 C; sf; fs)
+at the end), at the five locked corners (tt at 3.3 V, 27 C; ss at 3.0 V, -40 C; ff at 3.6 V, 125 C; sf at
+3.0 V, 125 C; fs at 3.6 V, -40 C; the TC and start-up rows set their own temperatures)
 unless the row says otherwise. "Circuit" means the whole reference on transistors with the core
 (vtx and trim) simulated from its drawn and extracted layout and the other blocks as schematics;
 "model" means the Python model fitted from block runs at that corner.
@@ -91,7 +93,7 @@ so a trimmed part's VREF also carries its code.
 
 After trim the residual is the curvature of VTHN + V25, which the slope trim can't take out:
 30.2 ppm/C at the best continuous code at tt (model), and 32.2 ppm/C at the code the procedure
-picks on the transistors. The stretch row (30 ppm/C) is missed at every corner.
+picks on the transistors. The stretch row (30 ppm/C) is met at fs alone.
 
 ## Production trim procedure
 
@@ -133,7 +135,8 @@ the clean-clone CI run named at the end):
 | fs | 8 | 25.4 | 6 | 30.6 | 7, 21.2 |
 
 The procedure gains 2.5 to 9.6 ppm/C at every corner. On the 100 mismatch samples of the row
-trim_cover (20 at each corner, transistors) the procedure's box TC averages
+trim_cover (20 at each corner, transistors, box TC on their 15 C grid) the procedure's box TC
+averages
 33.0 ppm/C (worst 51.0) against 38.6 ppm/C (worst 59.4) for the zero-chord code, a mean gain of
 5.7 ppm/C. The gain is not positive on every sample (-10.3 to +14.0 ppm/C): the target is one
 constant, and it picks the best of the codes swept around it in 76 of the 100 samples. At fs it
@@ -163,8 +166,9 @@ model_yield30).
 
 Each contributor against the 60 ppm/C row and for VREF's value at 27 C, from the model
 (`make budget`: the 300 samples of `make yield` and the model bench's corner runs of the CI run).
-The TC rows add up to the box TC at the procedure's code; the untrimmed rows are what the trim
-takes out, and the absolute rows are not trimmed.
+Curvature, quantisation and the procedure's pick add up to the box TC at the procedure's code;
+the buffer's offset drift is part of the curvature and is shown on its own for its size. The
+slope rows are what the trim takes out, and the absolute rows are not trimmed.
 
 | Contributor | Unit | tt | Corners | Mismatch mean | Mismatch sigma | Range over 300 samples |
 |---|---|---|---|---|---|---|
@@ -202,8 +206,8 @@ spreads by 5.2 mV (one sigma) with mismatch, mostly from VTHN and from vsum's fo
   after a 10 us ramp).
 - Start-up: 50 us after the end of a 10 us or a 1 ms supply ramp, and 50 us after a release from
   the zero-current state, VREF is within 1 % of its final value at every corner, at -40 and 125 C
-  (0 % in every run). The plot shows a hazard that no row judges: during a slow ramp VREF follows
-  the rising supply before the core has its full bias. On the 1 ms ramp at tt it climbs to about
+  (0 % in every run). The plot shows a hazard that no row judges: during a slow ramp VREF rises
+  with the supply before it settles (cause not traced). On the 1 ms ramp at tt it climbs to about
   1.4 V while VDD passes 1.2 to 2 V, then falls back to 0.72 V; on the 10 us ramp it overshoots
   to about 1.0 V at -40 C. A load that must never see more than VREF's final value needs its own
   power-good gating.
@@ -257,7 +261,7 @@ most of the core is the trim array, whose 16 um long unit devices are sized for 
   runs `make test` and in it `signoff run signoff/alcvtref.toml` (extracted core, the other
   blocks as schematics), on this machine on 2026-12-25; doc/plots.py read its
   build/signoff/alcvtref/spec.
-- Yield and the budget's mismatch columns: `make yield` on the same tree (300 samples at tt,
-  model), and `make budget`.
+- Yield and the budget's mismatch columns: `make yield` on the working tree that became 4e3a128
+  (300 samples at tt, model), and `make budget`.
 - The procedure's target: the bench model at tt, nominal (`make procedure`), 18.23 ppm/C.
 - The area: signoff's core.area_um2 of the drawn core, and the estimate above.
