@@ -24,7 +24,10 @@ build/netlist/%.spice: cells/%.sch cells/*.sym
 build/netlist/core.spice: cells/vtx.sch cells/trim.sch
 
 # The core (vtx + trim) drawn from its netlist with the kit's PCells; the GDS stays in build/.
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# Each run gets its own TMPDIR: the kit's PCell library writes its preprocessed modules to fixed
+# names there, so two builds side by side (the faults' copies) broke each other (failures.md 42).
+KLAYOUT := TMPDIR=$$(mkdir -p build/tmp && mktemp -d -p $(CURDIR)/build/tmp) \
+  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py build/netlist/core.spice

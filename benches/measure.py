@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cells"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from trim_gen import A, B, P, Q, CODE_MAX  # noqa: E402  mirror law r(x) = (A + P x)/(B + Q x)
+from trim_gen import CODE_MAX  # noqa: E402
 from model import procedure as production  # noqa: E402  the production trim procedure
 CODES = tuple(range(CODE_MAX + 1))
 T1 = production.T1      # production trim temperatures, C
@@ -119,14 +119,8 @@ def _finite(values, what):
     return values
 
 
-def ratio(x):
-    """r(x) = (A + P x) / (B + Q x)."""
-    return (A + P * x) / (B + Q * x)
 
 
-def code_of_ratio(r):
-    """x with r(x) = r: x = (r B - A) / (P - Q r)."""
-    return (r * B - A) / (P - Q * r)
 
 
 def bits(code):
@@ -136,9 +130,6 @@ def bits(code):
     return tuple((code >> i) & 1 for i in (4, 3, 2, 1, 0))
 
 
-def clamp_round(x):
-    """x clamped to 0..31 and rounded to the nearest integer (halves up)."""
-    return int(math.floor(min(float(CODE_MAX), max(0.0, x)) + 0.5))
 
 
 def box_tc_ppm(temps, vref):
@@ -171,28 +162,8 @@ def slope_ppm(temps, vref):
     return stv / stt / vbar * 1e6
 
 
-def chord_slope(v_t1, v_t2):
-    """s = (V(T2) - V(T1)) / (T2 - T1), V/C."""
-    v_t1, v_t2 = _finite((v_t1, v_t2), "chord slope")
-    return (v_t2 - v_t1) / (T2 - T1)
 
 
-def solve_code(s0, s31):
-    """Production trim code from the chord slopes at codes 0 and 31: (x* unclamped, code).
-
-    s(x) = a + b r(x) through the two codes; r* = -a / b gives s = 0; x* = code_of_ratio(r*).
-    """
-    s0, s31 = _finite((s0, s31), "procedure chord slopes")
-    r0, r31 = ratio(0), ratio(CODE_MAX)
-    if s31 == s0:
-        raise MeasureError("procedure: codes 0 and 31 give the same chord slope %g V/C" % s0)
-    b = (s31 - s0) / (r31 - r0)
-    a = s0 - b * r0
-    r_star = -a / b
-    if not r_star > 0:
-        raise MeasureError("procedure: zero chord slope needs r = %g, no mirror ratio" % r_star)
-    x = code_of_ratio(r_star)
-    return x, clamp_round(x)
 
 
 def trim_steps(slopes):
@@ -431,9 +402,16 @@ def reference_lines(title, header, netlist, top, code=0, supply="{vdd}"):
     ]
 
 
-def deck_text(title, header, netlist, top, runs):
+# Operating point of the whole circuit, first point of each sweep: direct Newton meets a NaN from
+# zero, ngspice's gmin stepping then costs three times the iterations of source stepping, and its
+# end point is one the sweep carries up to 0.12 mV off in VREF (failures.md 41). Source stepping
+# first; ngspice's whole chain (gmin, source, transient) only if a deck fails that way.
+SOURCE_STEPPING = ".options gminsteps=0"
+
+
+def deck_text(title, header, netlist, top, runs, op_options=SOURCE_STEPPING):
     """The bench deck: the reference; per run: set the pins, sweep temperature, write NAME.txt."""
-    lines = reference_lines(title, header, netlist, top) + [
+    lines = reference_lines(title, header, netlist, top) + ([op_options] if op_options else []) + [
         ".control",
         "set num_threads=1",
         "option numdgt=12",
@@ -475,13 +453,23 @@ def run_ngspice(workdir, deck_name, deck):
 
 
 def simulate(env, deck_name, title, runs):
-    """Run the runs in one deck and return ({run name: valid Sweep}, vdd)."""
+    """Run the runs in one deck and return ({run name: valid Sweep}, vdd): with source stepping
+    first, and once more with ngspice's whole chain if that deck fails."""
     names = [r.name for r in runs]
     if len(set(names)) != len(names):
         raise MeasureError("run names repeat: %s" % names)
+    try:
+        return simulate_with(env, deck_name, title, runs, SOURCE_STEPPING)
+    except MeasureError as e:
+        sys.stderr.write("note: %s: failed with source stepping first (%s); run again with "
+                         "ngspice's whole chain\n" % (deck_name, e))
+        return simulate_with(env, deck_name, title, runs, "")
+
+
+def simulate_with(env, deck_name, title, runs, op_options):
     for r in runs:
         (env.workdir / (r.name + ".txt")).unlink(missing_ok=True)
-    deck = deck_text(title, env.header, env.netlist, env.top, runs)
+    deck = deck_text(title, env.header, env.netlist, env.top, runs, op_options)
     log = run_ngspice(env.workdir, deck_name, deck)
     check_log(log)
     if "Transient op started" in log:

@@ -141,8 +141,8 @@ Second review of the plan
    * - 3 trim constants fitted per corner
      - a tester uses typical constants, so a corner's bench code is not the production code
      - high
-     - two fixed temperatures (-40, 125 C) and one target (zero chord slope) at every corner and
-       sample (benches/measure.py: T1, T2, solve_code)
+     - two fixed temperatures (-40, 125 C) and one target chord slope at every corner and
+       sample (model/procedure.py: T1, T2, TARGET_PPM, code_from_readings)
      - rows tc_typ and tc_trimmed (signoff run)
    * - 4 only the mean step is checked
      - 17 units in bit 4 gives one 30 ppm/C step while the mean stays near 15

@@ -49,16 +49,6 @@ def wrdata_text(sw):
 
 # ---- Equations ---------------------------------------------------------------------------
 
-def test_ratio_and_its_inverse():
-    """r(x) = (236 + 3x)/(262 + x) at the ends and mid-code, and code_of_ratio undoes it."""
-    assert (m.A, m.B, m.P, m.Q) == (236, 262, 3, 1)
-    assert m.ratio(0) == pytest.approx(236 / 262, rel=1e-12)
-    assert m.ratio(31) == pytest.approx(329 / 293, rel=1e-12)
-    assert m.ratio(16) == pytest.approx(284 / 278, rel=1e-12)
-    for x in (0, 7.25, 13.4, 31):
-        assert m.code_of_ratio(m.ratio(x)) == pytest.approx(x, abs=1e-9)
-
-
 def test_box_tc_and_slope_of_a_straight_line():
     """A 50 ppm/C line of mean 2 V gives box TC 50 and slope 50 (not 100: divided by the mean)."""
     v = line(50, mean=2.0)
@@ -80,41 +70,6 @@ def test_box_tc_of_a_bow():
     mean = sum(v) / len(v)
     assert m.box_tc_ppm(m.GRID_5C, v) == pytest.approx((82.5 ** 2 - 2.5 ** 2) / (mean * 165), rel=1e-9)
     assert m.slope_ppm(m.GRID_5C, v) == pytest.approx(0, abs=1e-9)
-
-
-def test_solver_returns_the_known_code():
-    """Chord slopes b (r(x) - r(13.4)) at codes 0 and 31 give 13.4 and code 13 (a line in x gives 12.52)."""
-    b = 1e-4
-    x, code = m.solve_code(b * (m.ratio(0) - m.ratio(13.4)), b * (m.ratio(31) - m.ratio(13.4)))
-    assert x == pytest.approx(13.4, abs=1e-9)
-    assert code == 13
-
-
-def test_solver_with_codes_swapped_answers_differently():
-    """The same slopes fed for codes 31 and 0 give r* = r(0) + r(31) - r(13.4): x* 15.88, code 16."""
-    b = 1e-4
-    s0, s31 = b * (m.ratio(0) - m.ratio(13.4)), b * (m.ratio(31) - m.ratio(13.4))
-    x, code = m.solve_code(s31, s0)
-    assert x == pytest.approx(m.code_of_ratio(m.ratio(0) + m.ratio(31) - m.ratio(13.4)), abs=1e-9)
-    assert x == pytest.approx(15.8796, abs=1e-4)
-    assert code == 16
-
-
-def test_solver_clamps_both_ends_and_rounds_halves_up():
-    """A target past code 31 gives 31, one below code 0 gives 0 (unclamped kept); 13.5 rounds to 14."""
-    b = 1e-4
-    for xt, want in ((36.0, 31), (-5.0, 0), (13.6, 14), (13.4, 13)):
-        x, code = m.solve_code(b * (m.ratio(0) - m.ratio(xt)), b * (m.ratio(31) - m.ratio(xt)))
-        assert (x, code) == (pytest.approx(xt, abs=1e-9), want)
-    assert (m.clamp_round(13.5), m.clamp_round(13.49), m.clamp_round(31.6), m.clamp_round(-0.6)) == (14, 13, 31, 0)
-
-
-@pytest.mark.parametrize("s0,s31", [(1e-5, 1e-5), (float("nan"), 1e-5), (-1e-5, float("inf")),
-                                    (5e-4, 6e-4)])
-def test_solver_fails_without_a_solution(s0, s31):
-    """Equal slopes, a NaN or infinite slope, or a target needing r <= 0 fail."""
-    with pytest.raises(m.MeasureError):
-        m.solve_code(s0, s31)
 
 
 def slopes_with(steps, start=-200.0):
@@ -179,7 +134,7 @@ def test_procedure_from_two_temperature_sweeps():
     b = 2e-4
 
     def sw(c):
-        return make_sweep(c, m.GRID_PROC, [1 + b * (m.ratio(c) - m.ratio(20.2)) * (t - 27) for t in m.GRID_PROC])
+        return make_sweep(c, m.GRID_PROC, [1 + b * (m.production.ratio(c) - m.production.ratio(20.2)) * (t - 27) for t in m.GRID_PROC])
     x, code = m.procedure(sw(0), sw(31), 0.0)
     assert (x, code) == (pytest.approx(20.2, abs=1e-9), 20)
     with pytest.raises(m.MeasureError):
@@ -456,12 +411,44 @@ def test_simulate_fails_on_a_log_cut_short(tmp_path, monkeypatch):
         m.simulate(fake_env(tmp_path), "t", "t", m.procedure_runs())
 
 
+def fake_ngspice_failing_source_stepping(calls):
+    """ngspice stub: a deck with source stepping first stops short; the plain deck writes points."""
+    def run(workdir, name, deck):
+        calls.append("gminsteps=0" in deck)
+        if "gminsteps=0" in deck:
+            return "ALCVTREF_VDD 3.3\nError: Transient op failed, timestep too small\n"
+        for code, v in ((0, line(20, 0.97)), (31, line(40, 0.95))):
+            (workdir / ("proc_c%02d.txt" % code)).write_text(wrdata_text(make_sweep(code, m.GRID_5C, v)))
+        return "ALCVTREF_VDD 3.3\nALCVTREF_END\n"
+    return run
+
+
+def test_simulate_runs_the_plain_deck_when_source_stepping_fails(tmp_path, monkeypatch, capsys):
+    """Source stepping first; if that deck fails, the same runs once more with ngspice's whole
+    chain, saying so; their points are the result."""
+    calls = []
+    monkeypatch.setattr(m, "run_ngspice", fake_ngspice_failing_source_stepping(calls))
+    sweeps, vdd = m.simulate(fake_env(tmp_path), "t", "t", m.procedure_runs())
+    assert calls == [True, False]
+    assert sorted(sweeps) == ["proc_c00", "proc_c31"] and vdd == VDD
+    assert "source stepping" in capsys.readouterr().err
+
+
+def test_simulate_fails_when_both_decks_fail(tmp_path, monkeypatch):
+    """A plain deck that fails too fails the run: no figure from either."""
+    calls = []
+    monkeypatch.setattr(m, "run_ngspice", lambda w, n, d: calls.append(n) or "ALCVTREF_VDD 3.3\n")
+    with pytest.raises(m.MeasureError, match="end"):
+        m.simulate(fake_env(tmp_path), "t", "t", m.procedure_runs())
+    assert len(calls) == 2
+
+
 def test_second_deck_must_repeat_the_procedure(tmp_path, monkeypatch):
     """A second deck whose code-31 points differ by 10 uV from the first deck's fails."""
     b = 2e-4
 
     def proc(c, dv=0.0):
-        return make_sweep(c, m.GRID_PROC, [1 + b * (m.ratio(c) - m.ratio(20.2)) * (t - 27) + dv
+        return make_sweep(c, m.GRID_PROC, [1 + b * (m.production.ratio(c) - m.production.ratio(20.2)) * (t - 27) + dv
                                            for t in m.GRID_PROC])
     decks = {"t_1": {"proc_c00": proc(0), "proc_c31": proc(31)},
              "t_2": {"proc_c00": proc(0), "proc_c31": proc(31, 1e-5),
@@ -498,6 +485,10 @@ def test_deck_sets_no_temperature_and_alters_the_code():
     assert ".options method=gear reltol=1e-4 rshunt=1e12" in lines and "set num_threads=1" in lines
     assert ".nodeset v(xdut.xi.xbuf.x)=0.6 v(xdut.xi.xbuf.d)=0.9" in lines
     assert lines.index(".nodeset v(xdut.xi.xbuf.x)=0.6 v(xdut.xi.xbuf.d)=0.9") < lines.index(".control")
+    assert lines.index(".options gminsteps=0") < lines.index(".control")
+    plain = m.deck_text("t", Path("/h.sp"), Path("/n.sp"), STUB, runs, "").split("\n")
+    assert not any("gminsteps" in ln for ln in plain)
+    assert [ln for ln in lines if ln != ".options gminsteps=0"] == plain
     body = [ln for ln in lines[lines.index(".control"):]
             if ln in ("destroy all", "reset") or ln.startswith(("alter", "dc ", "wrdata"))]
     vecs = " ".join(m.VECTORS)

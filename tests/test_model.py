@@ -21,7 +21,7 @@ CODES = m.CODES
 
 
 def law_ratio(x):
-    return (m.A + m.P * x) / (m.B + m.Q * x)
+    return (m.production.A + m.production.P * x) / (m.production.B + m.production.Q * x)
 
 
 # ---- SYNTHETIC BLOCKS -------------------------------------------------------------------

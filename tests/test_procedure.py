@@ -15,6 +15,29 @@ def readings(x_zero, b=9e-4, shift=0.0):
     return v(0, pr.T1), v(0, pr.T2), v(31, pr.T1), v(31, pr.T2)
 
 
+def test_ratio_and_its_inverse():
+    """r(x) = (236 + 3x)/(262 + x) at the ends and mid-code, and code_of_ratio undoes it."""
+    assert (pr.A, pr.B, pr.P, pr.Q) == (236, 262, 3, 1)
+    assert pr.ratio(0) == pytest.approx(236 / 262, rel=1e-12)
+    assert pr.ratio(31) == pytest.approx(329 / 293, rel=1e-12)
+    assert pr.ratio(16) == pytest.approx(284 / 278, rel=1e-12)
+    for x in (0, 7.25, 13.4, 31):
+        assert pr.code_of_ratio(pr.ratio(x)) == pytest.approx(x, abs=1e-9)
+
+
+def test_clamp_round_clamps_both_ends_and_rounds_halves_up():
+    assert [pr.clamp_round(x) for x in (13.5, 13.49, 31.6, -0.6)] == [14, 13, 31, 0]
+
+
+def test_readings_of_codes_swapped_answer_differently():
+    """Code 31's readings given as code 0's and back: r* = r(0) + r(31) - r(13.4), x* 15.88, code 16."""
+    v0_t1, v0_t2, v31_t1, v31_t2 = readings(13.4)
+    x, code = pr.code_from_readings(v31_t1, v31_t2, v0_t1, v0_t2, target_ppm=0.0)
+    assert x == pytest.approx(pr.code_of_ratio(pr.ratio(0) + pr.ratio(31) - pr.ratio(13.4)), abs=1e-9)
+    assert x == pytest.approx(15.8796, abs=1e-4)
+    assert code == 16
+
+
 def test_zero_target_finds_zero_chord_code():
     x, code = pr.code_from_readings(*readings(13.4), target_ppm=0.0)
     assert x == pytest.approx(13.4, abs=1e-9)

@@ -176,3 +176,19 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     falls to 0.72 V; on the 10 us ramp it overshoots to about 1.0 V at -40 C. Cause not traced.
     Open: the rows judge VREF 50 us after the ramp and are met; doc/datasheet.md states the
     hazard.
+41. **The whole-circuit sweeps gave two answers 0.12 mV apart** (39 traced further; trimsweep's
+    slopes at tt jumped by 0.45 ppm/C at 13 of the 32 codes). At code 31, 120 C, an operating
+    point taken fresh gives VREF 765.58 mV and one reached by the sweep from 125 C 765.70 mV; both
+    hold at reltol 1e-6. They differ in the trim's dump node CD (1.4 mV, it carries only leakage
+    at code 31) and the start-up's pull-up stacks (0.12 mV). ngspice's gmin stepping, tried first
+    for every fresh point, lands on one or the other and costs three times the iterations of
+    source stepping. Fix: the whole-circuit decks of benches/measure.py (trim, trimsweep, the
+    model's circuit runs) take source stepping first, and ngspice's whole chain only if that deck
+    fails; every code now follows the sweep from 125 C (trimsweep at tt: slopes in even steps of
+    13.5 to 14.7 ppm/C, tc_typ 31.7 against 32.2 ppm/C, 57 s against about 150 s). The model's
+    bias block keeps gmin stepping: source stepping there left I25 2.6e-4 off and lost a line
+    run. Which of the two states a transient settles to is not traced.
+42. **A fault's core build failed in CI** (`FileNotFoundError: /tmp/via_stack_code_pre.py`): the
+    kit's PCell library writes its preprocessed modules under fixed names in the temp folder and
+    removes them, and the faults trim_bit_swapped and trim_bit_swapped_model built their cores at
+    the same time. Fix: every KLayout run in the Makefile gets its own TMPDIR under build/tmp.
