@@ -272,9 +272,9 @@ case.
      - trimsweep at ff: mean step 19.75, largest 21.4 ppm/C (code 30 to 31), fitted on an earlier
        state of the other blocks
      - high
-     - no refit was needed: after V1's fix the steps at ff are 15.5 to 17.5 ppm/C (A, B, P, Q
-       unchanged); the margin to 20 is 2.5 ppm/C
-     - row trim_step_max at every corner, extracted core: 12.8 to 17.5 ppm/C (signoff run)
+     - no refit was needed: after V1's fix the steps at ff are 16.1 to 17.1 ppm/C (A, B, P, Q
+       unchanged); the margin to 20 is 2.9 ppm/C
+     - row trim_step_max at every corner, extracted core: 12.8 to 17.1 ppm/C (signoff run)
    * - T2 unit and side fingers differ in width
      - units are 0.5 um fingers, MA and MB 1 um: at tt, 27 C r(16) = 1.0411 and r(31) = 1.1572
        against the law's 1.0216 and 1.1229; a 0.5 um finger carries 1.36, 1.17 and 1.07 times the

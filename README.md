@@ -33,7 +33,7 @@ logic fault) therefore have nothing to judge.
 
 The datasheet (doc/datasheet.md) has every figure with its plots, the production trim procedure,
 the trim yield, the error budget, noise and area. The figures below are from
-`signoff run signoff/alcvtref.toml` in a clean-clone CI run of 4e3a128, with the core (vtx + trim)
+`signoff run signoff/alcvtref.toml` in a clean-clone CI run of dafd5fc, with the core (vtx + trim)
 drawn by layout/core.py and simulated from its extraction (Magic's, parallel fingers merged), and
 the other four blocks as xschem schematics, as the specification places them. signoff prints such
 a row as "met on the schematic" because the bench also holds blocks without a layout. "tt" is
@@ -42,32 +42,32 @@ corner); the rest are the circuit's.
 
 | Row (limit) | Figure | Where | Status |
 |---|---|---|---|
-| tc_typ: box TC with the procedure's code (<= 60 ppm/C) | 32.2 ppm/C, code 13 | tt | met |
-| tc_trimmed (<= 60 ppm/C, every corner) | 25.4 to 43.2 ppm/C | all five corners | met |
-| tc_trimmed_30, stretch (<= 30 ppm/C) | 25.4 to 43.2 ppm/C | all five | met at fs only (stretch) |
+| tc_typ: box TC with the procedure's code (<= 60 ppm/C) | 31.7 ppm/C, code 13 | tt | met |
+| tc_trimmed (<= 60 ppm/C, every corner) | 24.9 to 43.2 ppm/C | all five corners | met |
+| tc_trimmed_30, stretch (<= 30 ppm/C) | 24.9 to 43.2 ppm/C | all five | met at fs only (stretch) |
 | trim_step (5..20 ppm/C per LSB) | 12.0 to 16.4 | all five | met |
 | trim_monotonic (0 reversals) | 0 | all five | met |
-| trim_cover (<= 60 ppm/C, 20 samples a corner) | 16.5 to 47.3 ppm/C (worst sf, sample 17) | 100 samples | met |
+| trim_cover (<= 60 ppm/C, 20 samples a corner) | 16.1 to 46.8 ppm/C (worst sf, sample 17) | 100 samples | met |
 | line_reg (<= 6 mV) | 0.29 to 0.31 mV | all five, 27 C, code 16 | met |
 | psrr (>= 20 dB at 100 kHz) | 20.3 to 28.5 dB | all five | met |
 | phase_margin (>= 50 deg, 10..100 pF) | 65.8 to 84.9 deg | all five | met |
 | startup_10us, startup_1ms, startup_zero (<= 1 %) | 0 % | all five, -40 and 125 C | met |
 | idd (<= 50 uA) | 28.8 uA | tt | met |
-| model_fit (<= 1 mV), model against circuit | 0.12 mV | tt (0.11 to 0.16 elsewhere) | met |
+| model_fit (<= 1 mV), model against circuit | 0.13 mV | tt (0.11 to 0.16 elsewhere) | met |
 | model_reversals (0), model | 0 | all five | met |
 | model_proc_tc (<= 60 ppm/C), model | 25.9 to 35.2 ppm/C | 20 samples, tt | met |
 | model_yield30, stretch (>= 0.9), model | 0.25 | 20 samples, tt | missed (stretch) |
 | model_tests (0 failed) | 0 | | met |
 
 Own rows of the design review (doc/design_review.rst), same run: v25_slope 820 to 939 uV/K;
-vtx_loop_gain 0.22 to 0.40; iref_vthp 0.88 to 0.93; trim_step_min 11.1 and trim_step_max
-17.5 ppm/C; vsum_phase_margin 59.0 to 83.3 deg (all met). x_vthn (1.0 to 1.8 mV against 0.5) and
+vtx_loop_gain 0.22 to 0.40; iref_vthp 0.88 to 0.93; trim_step_min 11.4 and trim_step_max
+17.1 ppm/C; vsum_phase_margin 59.0 to 83.3 deg (all met). x_vthn (1.0 to 1.8 mV against 0.5) and
 x_vthn_code (1.20 mV at ff against 1.0) are missed and recorded out of reach: three attempts
 (doc/attempts/x_vthn_1.md to _3.md) meet them only by giving up 3 to 9 ppm/C of box TC.
 
 The production procedure reads VREF at codes 0 and 31 at -40 and 125 C and solves for a target
 chord slope of 18.23 ppm/C, taken once from the typical model. Against the zero-chord code it
-gains 2.5 to 9.6 ppm/C at the five corners on the circuit, and 7.8 ppm/C on average over 300
+gains 2.5 to 9.9 ppm/C at the five corners on the circuit, and 7.8 ppm/C on average over 300
 mismatch samples of the model (`make yield`), where 100 % of the samples meet 60 ppm/C and 11 %
 meet 30 ppm/C.
 
@@ -100,11 +100,9 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
-installs what it uses and calls `make test`. On a clean clone of f4dfd3b with an empty HOME,
-`.ci/run` took 2029 s on 8 cores (the alcvtref rows 1200 s, its five faults 777 s) and exited 0,
-over the 30 minutes that CI aims at: the model bench (five corners and 20 mismatch samples) and
-the fault trim_bit_swapped_model, which rebuilds the core and reruns the model at every corner,
-added about 8 minutes. alcvtref ended SIGNOFF OPEN (x_vthn and x_vthn_code, recorded out of
+installs what it uses and calls `make test`. On a clean clone of dafd5fc with an empty HOME,
+`.ci/run` took 1202 s on 8 cores (the alcvtref rows 760 s, its five faults 393 s) and exited 0.
+alcvtref ended SIGNOFF OPEN (x_vthn and x_vthn_code, recorded out of
 reach, in signoff/pending) and alcvtref_core SIGNOFF PASS (run on this machine, 2026-12-25).
 
 ## Tree

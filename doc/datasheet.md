@@ -45,18 +45,18 @@ unless the row says otherwise. "Circuit" means the whole reference on transistor
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| tc_typ: box TC -40..125 C at the procedure's code | <= 60 ppm/C | 32.2 ppm/C (code 13) | tt | circuit |
-| tc_trimmed | <= 60 ppm/C | 25.4 to 43.2 ppm/C | five corners | circuit |
-| tc_trimmed_30 (stretch) | <= 30 ppm/C | 25.4 to 43.2 ppm/C, met at fs only | five corners | circuit |
+| tc_typ: box TC -40..125 C at the procedure's code | <= 60 ppm/C | 31.7 ppm/C (code 13) | tt | circuit |
+| tc_trimmed | <= 60 ppm/C | 24.9 to 43.2 ppm/C | five corners | circuit |
+| tc_trimmed_30 (stretch) | <= 30 ppm/C | 24.9 to 43.2 ppm/C, met at fs only | five corners | circuit |
 | trim_step, mean step per LSB | 5 to 20 ppm/C | 12.0 to 16.4 ppm/C | five corners | circuit |
 | trim_monotonic | 0 reversals | 0 | five corners | circuit |
-| trim_cover: some code meets 60 ppm/C | <= 60 ppm/C | 16.5 to 47.3 ppm/C | 20 mismatch samples at each corner | circuit |
+| trim_cover: some code meets 60 ppm/C | <= 60 ppm/C | 16.1 to 46.8 ppm/C | 20 mismatch samples at each corner | circuit |
 | line_reg, 3.0 to 3.6 V, 27 C, code 16 | <= 6 mV | 0.29 to 0.31 mV | five corners | circuit |
 | psrr at 100 kHz, 100 pF | >= 20 dB | 20.3 to 28.5 dB | five corners | circuit |
 | phase_margin, 10 to 100 pF | >= 50 deg | 65.8 to 84.9 deg | five corners | circuit |
 | startup_10us, startup_1ms, startup_zero | <= 1 % | 0 % | five corners, -40 and 125 C | circuit |
 | idd | <= 50 uA | 28.8 uA | tt | circuit |
-| model_fit: model against circuit, codes 0, 16, 31 | <= 1 mV | 0.12 mV (0.11 to 0.16 at the other corners) | tt | model and circuit |
+| model_fit: model against circuit, codes 0, 16, 31 | <= 1 mV | 0.13 mV (0.11 to 0.16 at the other corners) | tt | model and circuit |
 | model_reversals | 0 | 0 | five corners | model |
 | model_proc_tc: box TC at the procedure's code | <= 60 ppm/C | 25.9 to 35.2 ppm/C | 20 mismatch samples, tt | model |
 | model_yield30 (stretch) | >= 0.9 | 0.25 | 20 mismatch samples, tt | model |
@@ -64,7 +64,7 @@ unless the row says otherwise. "Circuit" means the whole reference on transistor
 | v25_slope (design review) | 300 to 1500 uV/K | 820 to 939 uV/K | five corners | circuit |
 | vtx_loop_gain | <= 0.5 | 0.22 to 0.40 | five corners | circuit |
 | iref_vthp | 0.8 to 1.1 | 0.88 to 0.93 | five corners | circuit |
-| trim_step_min, trim_step_max | >= 5, <= 20 ppm/C | 11.1 and 17.5 ppm/C | five corners | circuit |
+| trim_step_min, trim_step_max | >= 5, <= 20 ppm/C | 11.4 and 17.1 ppm/C | five corners | circuit |
 | vsum_phase_margin | >= 50 deg | 59.0 to 83.3 deg | five corners, codes 0 and 31 | circuit |
 | x_vthn: bow of X - VTHN | <= 0.5 mV | 1.0 to 1.8 mV, missed, out of reach | five corners | circuit |
 | x_vthn_code | <= 1 mV | 0.70 to 1.20 mV, missed at ff, out of reach | five corners | circuit |
@@ -92,7 +92,7 @@ this value as well, by about 1.7 mV a code (697 to 749 mV from code 0 to 31 at 2
 so a trimmed part's VREF also carries its code.
 
 After trim the residual is the curvature of VTHN + V25, which the slope trim can't take out:
-30.2 ppm/C at the best continuous code at tt (model), and 32.2 ppm/C at the code the procedure
+30.2 ppm/C at the best continuous code at tt (model), and 31.7 ppm/C at the code the procedure
 picks on the transistors. The stretch row (30 ppm/C) is met at fs alone.
 
 ## Production trim procedure
@@ -128,19 +128,19 @@ the clean-clone CI run named at the end):
 
 | Corner | Procedure's code | Box TC (ppm/C) | Zero-chord code | Box TC (ppm/C) | Best code (trimsweep) |
 |---|---|---|---|---|---|
-| tt | 13 | 32.2 | 12 | 35.9 | 13, 32.2 |
+| tt | 13 | 31.7 | 12 | 35.6 | 13, 31.7 |
 | ss | 21 | 34.0 | 20 | 36.5 | 21, 34.0 |
-| ff | 6 | 31.8 | 5 | 41.4 | 6, 31.8 |
-| sf | 18 | 43.2 | 17 | 48.9 | 18, 43.2 |
-| fs | 8 | 25.4 | 6 | 30.6 | 7, 21.2 |
+| ff | 6 | 31.5 | 5 | 41.4 | 6, 31.5 |
+| sf | 18 | 43.2 | 17 | 48.6 | 18, 43.2 |
+| fs | 8 | 24.9 | 6 | 30.6 | 7, 20.9 |
 
-The procedure gains 2.5 to 9.6 ppm/C at every corner. On the 100 mismatch samples of the row
+The procedure gains 2.5 to 9.9 ppm/C at every corner. On the 100 mismatch samples of the row
 trim_cover (20 at each corner, transistors, box TC on their 15 C grid) the procedure's box TC
 averages
-33.0 ppm/C (worst 51.0) against 38.6 ppm/C (worst 59.4) for the zero-chord code, a mean gain of
-5.7 ppm/C. The gain is not positive on every sample (-10.3 to +14.0 ppm/C): the target is one
+32.8 ppm/C (worst 50.7) against 38.4 ppm/C (worst 59.4) for the zero-chord code, a mean gain of
+5.6 ppm/C. The gain is not positive on every sample (-10.3 to +13.9 ppm/C): the target is one
 constant, and it picks the best of the codes swept around it in 76 of the 100 samples. At fs it
-picks code 8, one above the best code 7 (25.4 against 21.2 ppm/C).
+picks code 8, one above the best code 7 (24.9 against 20.9 ppm/C).
 
 ## Trim yield
 
@@ -257,7 +257,7 @@ most of the core is the trim array, whose 16 um long unit devices are sized for 
 ## Where the figures come from
 
 - Circuit rows, the model's corner runs (max_err_mv, noise, the budget's corner columns) and the
-  plots other than the yield: `.ci/run` on a clean clone of 4e3a128 with an empty HOME, which
+  plots other than the yield: `.ci/run` on a clean clone of dafd5fc with an empty HOME, which
   runs `make test` and in it `signoff run signoff/alcvtref.toml` (extracted core, the other
   blocks as schematics), on this machine on 2026-12-25; doc/plots.py read its
   build/signoff/alcvtref/spec.
