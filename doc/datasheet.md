@@ -207,10 +207,12 @@ spreads by 5.2 mV (one sigma) with mismatch, mostly from VTHN and from vsum's fo
 - Start-up: 50 us after the end of a 10 us or a 1 ms supply ramp, and 50 us after a release from
   the zero-current state, VREF is within 1 % of its final value at every corner, at -40 and 125 C
   (0 % in every run). The plot shows a hazard that no row judges: during a slow ramp VREF rises
-  with the supply before it settles (cause not traced). On the 1 ms ramp at tt it climbs to about
-  1.4 V while VDD passes 1.2 to 2 V, then falls back to 0.72 V; on the 10 us ramp it overshoots
-  to about 1.0 V at -40 C. A load that must never see more than VREF's final value needs its own
-  power-good gating.
+  with the supply before it settles. In the startup bench's waveforms of the run named at the
+  end, on the 1 ms ramp it peaks at 1.33 to 1.49 V (VDD 1.9 to 2.3 V) at every corner, then falls
+  back to its final value; on the 10 us ramp it overshoots by 82 to 255 mV. The summing stage's
+  output VREFC stays near VDD until VDD reaches about 2.15 V,
+  because the bias has not regulated yet, and the buffer follows it (doc/failures.md, 40). A load
+  that must never see more than VREF's final value needs its own power-good gating.
 - Supply rejection: 20.3 to 28.5 dB at 100 kHz with 100 pF (25.5 dB at tt; 66.5 dB at DC, tt).
 - Buffer stability: phase margin 65.8 to 84.9 deg from 10 to 100 pF at every corner; the loop
   crosses unity near 100 kHz at tt (83.8 deg at 10 pF, 70.4 deg at 100 pF).

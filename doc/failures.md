@@ -172,10 +172,17 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     once the sweep leaves its start, even at reltol 1e-6, only with buf in the circuit). It puts
     -30 to -120 uV into model_fit, which stays at 0.10 to 0.16 mV. Not traced further.
 40. **VREF follows the supply during a slow ramp** (found in the datasheet's start-up plot, not
-    by a row). On the 1 ms ramp at tt VREF climbs to about 1.4 V while VDD passes 1.2 to 2 V, then
-    falls to 0.72 V; on the 10 us ramp it overshoots to about 1.0 V at -40 C. Cause not traced.
-    Open: the rows judge VREF 50 us after the ramp and are met; doc/datasheet.md states the
-    hazard.
+    by a row). On the 1 ms ramp VREF peaks at 1.33 to 1.49 V (VDD 1.9 to 2.3 V) at every corner
+    and temperature run, then falls to its final value; on the 10 us ramp it overshoots by 82 to
+    255 mV. Cause (startup deck at tt, -40 C, 1 ms, with vsum's nodes saved): the buffer only
+    follows VREFC, and VREFC sits 20 to 40 mV under VDD from VDD = 1.2 V until VDD = 2.15 V,
+    although the triode MT is on (G25 near VDD, X at 0.43 to 0.59 V). The bias has not
+    regulated yet (PR, PC and IREF low), so the trim's mirror sources more current than MT can
+    sink; at VDD = 2.15 V VREFC drops to 0.9 V within 25 us. A starvation detector that clamps
+    VREF while the buffer's mirror carries no current (tried on a copy of the netlist) only cut
+    the peak to 1.18 V and set the buffer chattering between clamp and loop; not kept. Open: the
+    rows judge VREF 50 us after the ramp and are met; doc/datasheet.md states the hazard. Fix
+    candidates, not tried: a clamp from VREFC to X, or I25 held off until the bias regulates.
 41. **The whole-circuit sweeps gave two answers 0.12 mV apart** (39 traced further; trimsweep's
     slopes at tt jumped by 0.45 ppm/C at 13 of the 32 codes). At code 31, 120 C, an operating
     point taken fresh gives VREF 765.58 mV and one reached by the sweep from 125 C 765.70 mV; both
