@@ -119,17 +119,11 @@ def _finite(values, what):
     return values
 
 
-
-
-
-
 def bits(code):
     """Trim pin levels (T4, T3, T2, T1, T0), 1 or 0, of a code 0..31."""
     if code not in CODES:
         raise MeasureError("code %r is not in 0..31" % (code,))
     return tuple((code >> i) & 1 for i in (4, 3, 2, 1, 0))
-
-
 
 
 def box_tc_ppm(temps, vref):
@@ -160,10 +154,6 @@ def slope_ppm(temps, vref):
         raise MeasureError("slope: no temperature spread or mean VREF %g V not positive" % vbar)
     stv = sum((t - tbar) * (v - vbar) for t, v in zip(temps, vref))
     return stv / stt / vbar * 1e6
-
-
-
-
 
 
 def trim_steps(slopes):
