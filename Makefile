@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # Cells netlisted one after another (parallel xschem runs can cut a netlist).
-CELLS := core startup v25gen vsum buf vtx trim
+CELLS := core startup v25gen vsum buf ready vtx trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF_JOBS ?= $(shell nproc)
 

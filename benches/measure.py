@@ -424,12 +424,33 @@ def deck_text(title, header, netlist, top, runs, op_options=SOURCE_STEPPING):
     return "\n".join(lines)
 
 
+# Newton, gmin and source stepping all fail on the whole circuit since the ready gate is in, and
+# ngspice's transient operating point, 10 us by default, ended with the buffer's input filter half
+# charged (failures.md 44). These decks run it for 100 us from the zero state instead: a power-up
+# that settles the gate and the filter. Plain decks keep ngspice's default.
+OPTRAN = "optran 1 1 1 0.2u 100u 0"
+
+
+def spice_environment(workdir):
+    """Environment for ngspice: the start-up file ngspice would read (signoff's, else the one in
+    workdir) with OPTRAN added, in a folder of its own under workdir."""
+    source_dir = os.environ.get("SPICE_USERINIT_DIR")
+    source = Path(source_dir) / ".spiceinit" if source_dir else workdir / ".spiceinit"
+    if not source.is_file():
+        raise MeasureError("no ngspice start-up file at %s" % source)
+    folder = workdir / "spiceinit"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text(source.read_text().rstrip("\n") + "\n" + OPTRAN + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
 def run_ngspice(workdir, deck_name, deck):
     """Write the deck into workdir, run `ngspice -b` there, return its output (also NAME.log)."""
     deck_path = workdir / (deck_name + ".sp")
     deck_path.write_text(deck)
+    env = spice_environment(workdir)
     try:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=env,
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=NGSPICE_TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as e:
@@ -500,6 +521,189 @@ def run_procedure_then(env, deck_name, title, runs):
     for name in ("proc_c00", "proc_c31"):
         same_points(first[name], second[name])
     return x, code, first, second
+
+
+# ---- Operating point from a power-up ------------------------------------------------------
+
+# Where Newton fails, ngspice falls back to gmin and source stepping and then a transient without a
+# word, and the self-biased core or the buffer can land elsewhere than a power-up leaves them. An
+# AC or noise bench therefore powers its circuit up first and hands every node's settled voltage to
+# its own deck as a nodeset; its row gets no figure unless the deck's operating point is that
+# settled state on the compared nodes.
+POWERUP_SUPPLY = "pwl(0 0 10u {vdd})"
+POWERUP_END_S = 400e-6
+POWERUP_TRAN = "tran 0.2u 400u 399u %s"
+# Largest step: left to ngspice, it is a fiftieth of the kept window (20 ns) over the whole run,
+# four times as long as 0.1 us for the same end point. At 0.2 us the ramp stopped on a too-small
+# step (vsumloop, tt, code 0, -40 C); 0.1 us ran at every corner. Where it stops all the same, the
+# deck runs again with ngspice's own 20 ns.
+POWERUP_TMAX = ("0.1u", "20n")
+POWERUP_FILE = "powerup.txt"
+OP_TRAN_MAX_MV = 1.0
+SAME_OP_REL = 1e-6          # core current at an analysis's own operating point against op's
+FALLBACK_NOTES = ("gmin stepping", "source stepping", "Transient op started")
+OP_MARK = "opnode"
+TIMESTEP_NOTE = "Timestep too small"
+
+
+def compared_nodes(path):
+    """VREF, then VREFC, vsum's X and the buffer's first-stage nodes X and D under PATH, the
+    instance path of alcvtref_open with its dot (xdut.xi. in the product's top)."""
+    return ("vref", path + "vrefc", path + "x", path + "xbuf.x", path + "xbuf.d")
+
+
+def without_guesses(lines):
+    """Circuit lines less their .nodeset lines, which the power-up's voltages replace."""
+    return [ln for ln in lines if not ln.lstrip().lower().startswith(".nodeset")]
+
+
+def powerup_deck(circuit, tmax=POWERUP_TMAX[0]):
+    """The circuit, its supply ramped by POWERUP_SUPPLY, run to POWERUP_END_S in steps of at most
+    TMAX; every vector of the last microsecond goes to POWERUP_FILE."""
+    return "\n".join(list(circuit) + [
+        ".control",
+        "set num_threads=1",
+        POWERUP_TRAN % tmax,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata %s all" % POWERUP_FILE,
+        'echo "%s"' % END_MARK,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def settled_voltages(text, needed, where=POWERUP_FILE):
+    """{node: V} at the last point of a power-up written by wrdata with every vector; node
+    voltages only. Every row must parse, the run must reach POWERUP_END_S, and every node of
+    NEEDED must be there."""
+    lines = text.splitlines()
+    if len(lines) < 2:
+        raise MeasureError("%s: no points" % where)
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError("%s: header does not start with time" % where)
+    rows = []
+    for k, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if len(tokens) != len(names):
+            raise MeasureError("%s line %d: %d fields, expected %d" % (where, k, len(tokens), len(names)))
+        rows.append([_number(tok, "%s line %d" % (where, k)) for tok in tokens])
+    end = rows[-1][0]
+    if not abs(end - POWERUP_END_S) <= 1e-3 * POWERUP_END_S:
+        raise MeasureError("%s: last point at %g s, not at %g s" % (where, end, POWERUP_END_S))
+    out = {}
+    for name, value in zip(names[1:], rows[-1][1:]):
+        if name.startswith("i(") or "#" in name:
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if not re.fullmatch(r"[A-Za-z0-9_.]+", node) or node.startswith("n."):
+            continue
+        out[node.lower()] = value
+    for node in needed:
+        if node not in out:
+            raise MeasureError("%s: node %s missing" % (where, node))
+        if not math.isfinite(out[node]):
+            raise MeasureError("%s: node %s at %r" % (where, node, out[node]))
+    return out
+
+
+def powerup(workdir, deck_name, circuit, needed):
+    """Run the power-up deck of the circuit in workdir and return its settled node voltages: with
+    each step limit of POWERUP_TMAX in turn while the transient stops on a too-small step."""
+    path = workdir / POWERUP_FILE
+    for tmax in POWERUP_TMAX:
+        path.unlink(missing_ok=True)
+        try:
+            log = run_ngspice(workdir, deck_name, powerup_deck(circuit, tmax))
+            check_log(log)
+        except MeasureError as e:
+            written = workdir / (deck_name + ".log")
+            if tmax == POWERUP_TMAX[-1] or not written.is_file() or TIMESTEP_NOTE not in written.read_text():
+                raise
+            sys.stderr.write("note: %s: power-up in steps up to %s stopped (%s); again with smaller steps\n"
+                             % (deck_name, tmax, e))
+            continue
+        if not path.is_file():
+            raise MeasureError("%s: ngspice wrote no points" % path.name)
+        return settled_voltages(path.read_text(), needed)
+
+
+def nodeset_line(voltages):
+    return ".nodeset " + " ".join("v(%s)=%.12g" % (n, v) for n, v in sorted(voltages.items()))
+
+
+def print_lines(mark, expressions):
+    """Control lines that print each expression as MARKk = value, to twelve digits. Each has its
+    own print: several vectors in one print come out as a table in an AC plot."""
+    names = ["%s%d" % (mark, k) for k in range(len(expressions))]
+    return (["set numdgt=12"] + ["let %s = %s" % (n, e) for n, e in zip(names, expressions)]
+            + ["print " + n for n in names])
+
+
+def printed(log, mark, count):
+    """The values that print_lines(MARK, ...) left in the log: each of the COUNT once, each a number."""
+    pattern = re.compile(r"^%s(\d+) = (\S+)$" % re.escape(mark))
+    found = {}
+    for line in log.splitlines():
+        hit = pattern.match(line.strip())
+        if not hit:
+            continue
+        k = int(hit.group(1))
+        if k >= count or k in found:
+            raise MeasureError("ngspice log: %s%d printed again or out of range" % (mark, k))
+        found[k] = _number(hit.group(2), "ngspice log %s%d" % (mark, k))
+    missing = [k for k in range(count) if k not in found]
+    if missing:
+        raise MeasureError("ngspice log: %s missing" % ", ".join("%s%d" % (mark, k) for k in missing))
+    return [found[k] for k in range(count)]
+
+
+def op_tran_mv(op, settled, nodes):
+    """Largest |op - settled| over the nodes, in mV; a node missing from either side, or not a
+    finite voltage, fails."""
+    if not nodes:
+        raise MeasureError("no nodes to compare")
+    worst = 0.0
+    for node in nodes:
+        for side, values in (("operating point", op), ("power-up", settled)):
+            if node not in values:
+                raise MeasureError("node %s missing from the %s" % (node, side))
+            if not math.isfinite(values[node]):
+                raise MeasureError("node %s at %r in the %s" % (node, values[node], side))
+        worst = max(worst, abs(op[node] - settled[node]) * 1e3)
+    return worst
+
+
+def fallback_notes(log):
+    """ngspice's notes of a fallback (gmin or source stepping, transient op) in a log."""
+    return [note for note in FALLBACK_NOTES if note in log]
+
+
+def powerup_reasons(op_tran, log):
+    """Why a deck's operating point is not the power-up's settled state; [] if it is."""
+    reasons = []
+    if not op_tran <= OP_TRAN_MAX_MV:
+        reasons.append("operating point %.4g mV off the settled power-up (more than %g mV)"
+                       % (op_tran, OP_TRAN_MAX_MV))
+    notes = fallback_notes(log)
+    if notes:
+        reasons.append("ngspice reached an operating point only through its fallback (%s)" % ", ".join(notes))
+    return reasons
+
+
+def op_reasons(op_tran, log, icore, ityp, icore_analyses=()):
+    """Why a deck's operating point can't carry its row's figure; [] if it can. ICORE_ANALYSES are
+    the core currents read after each analysis that solved its own operating point."""
+    reasons = powerup_reasons(op_tran, log)
+    if not (math.isfinite(icore) and ityp > 0 and ICORE_WINDOW[0] < icore / ityp < ICORE_WINDOW[1]):
+        reasons.append("core current %.4g A out of its window (typical %.4g A)" % (icore, ityp))
+    for k, other in enumerate(icore_analyses, start=1):
+        if not abs(other - icore) <= SAME_OP_REL * abs(icore):
+            reasons.append("core current %.6g A at analysis %d, %.6g A at the operating point"
+                           % (other, k, icore))
+    return reasons
 
 
 # ---- Environment and figures -----------------------------------------------------------

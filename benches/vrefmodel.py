@@ -23,15 +23,15 @@ LINE_TAGS = ("vlow", "vhigh")
 SUPPLY = "v(vsup)"     # what the line decks' sources follow
 SUM_LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)    # I25 from below r(0) Iref to above r(31) Iref
 RATIO_MARGIN = 0.01
-IGP_TOL_V = 20e-3       # vsum's IGP diode against the PR voltage it is held at in the bias block
+IGP_TOL_V = 20e-3       # vsum's IGP diode against its copy in the bias block
 VOS_MAX_V = 20e-3       # a buffer offset past this is a railed or broken run
 
 # probes: the bias block's own nets; vsum's PB copy reads the core current, as in the whole
 # circuit, from the bias block's PB and PC
-BIAS_VECTORS = ("v(vthn)", "v(n2)", "v(pb)", "v(pc)", "v(pr)", "i(viref)", "i(vi25)", "i(eigp)") \
+BIAS_VECTORS = ("v(vthn)", "v(n2)", "v(pb)", "v(pc)", "v(pr)", "v(igp)", "i(viref)", "i(vi25)", "i(vigp)") \
     + tuple("v(%s)" % n for n in m.PIN_SOURCES)
 SUM_ICORE = "@n.xsum.xmpf.nsg13_hv_pmos[ids]"
-SUM_VECTORS = ("v(xsum.x)", "v(vrefc)", "v(igp)", SUM_ICORE)
+SUM_VECTORS = ("v(x)", "v(vrefc)", "v(igp)", SUM_ICORE)
 BUF_VECTORS = ("v(vref)", "v(inp)")
 
 
@@ -133,16 +133,17 @@ def check_window(name, result, temps, corner):
 
 # ---- BIAS BLOCK --------------------------------------------------------------------------
 # core + startup + v25gen; I25 into a source at a VREFC-like voltage, Iref read in series with
-# IREF, and IGP held at PR: vsum's IGP diode (MPGD, MPGDC) has the sizes and current of
-# v25gen's PR diode (MPRB, MPRBC), and IGP_TOL_V checks it in the sum block.
+# IREF, and IGP loaded by a copy of vsum's gate-chain diode MPGD (its sizes typed in below);
+# IGP_TOL_V checks the copy against vsum's own diode in the sum block.
 
 BIAS_BODY = [
     "xcore vdd_ic 0 pb pc n2 vthn sen irefc i25 t4 t3 t2 t1 t0 core",
     "Viref irefc iref 0",
     "xsu vdd_ic 0 pb pc sen startup",
-    "xv25 vdd_ic 0 pb pc iref igp pr v25gen",
+    "xv25 vdd_ic 0 pb pc iref igps pr v25gen",
     "Vi25 i25 0 0.7",
-    "Eigp igp 0 pr 0 1",
+    "Vigp igp igps 0",
+    "XMPGD igp igp vdd_ic vdd_ic sg13_hv_pmos w=16u l=4u ng=4 m=1",
 ] + [line for n in m.PIN_SOURCES for line in ("V%s %s 0 0" % (n[:-1], n), "R%s %s %s 10k" % (n[:-1], n, n[:-1]))]
 
 
@@ -158,11 +159,12 @@ def bias_block(env):
     def table(result):
         return {"vthn": result["v(vthn)"], "iref": result["i(viref)"], "i25": result["i(vi25)"],
                 "pb": result["v(pb)"], "pc": result["v(pc)"], "n2": result["v(n2)"], "pr": result["v(pr)"],
-                "igp": [-i for i in result["i(eigp)"]]}
+                "igp": result["i(vigp)"]}
 
     bias = fit_bias(m.SIM_GRID, {c: table(out["bias_c%02d" % c]) for c in m.CODES})
     line = [{k: v[0] for k, v in table(out["bias_line_" + tag]).items()} for tag in LINE_TAGS]
-    return bias, line
+    igp_v = [sum(out["bias_c%02d" % c]["v(igp)"][k] for c in m.CODES) / len(m.CODES) for k in range(len(m.SIM_GRID))]
+    return bias, line, igp_v
 
 
 # ---- SUM BLOCK ---------------------------------------------------------------------------
@@ -175,11 +177,12 @@ def sum_body(temps, pb, pc, n2, igp, i25_low, i25_span, var="temper"):
         "Bigp igp 0 I = " + pwl(var, temps, igp),
         "Vlevel level 0 0",
         "Bi25 0 vrefc I = %s + v(level) * %s" % (pwl(var, temps, i25_low), pwl(var, temps, i25_span)),
-        "xsum vdd_ic 0 pb pc n2 igp vrefc vsum",
+        "xsum vdd_ic 0 pb pc n2 igp vrefc x vsum",
+        "xrdy vdd_ic 0 pb igp x hold rdy ready",
     ]
 
 
-def sum_block(env, bias, bias_line):
+def sum_block(env, bias, bias_line, igp_v):
     temps = bias.temps
     ratios = [bias.ratio(c) for c in m.CODES]
     r_low = [min(r[k] for r in ratios) - RATIO_MARGIN for k in range(len(temps))]
@@ -192,12 +195,12 @@ def sum_block(env, bias, bias_line):
     for run in runs:
         result = out[run.name]
         check_window(run.name, result, temps, env.corner)
-        for t, v, p in zip(temps, result["v(igp)"], bias.pr):
+        for t, v, p in zip(temps, result["v(igp)"], igp_v):
             if abs(v - p) > IGP_TOL_V:
-                raise m.MeasureError("%s at %g C: IGP at %.4f V in vsum, held at %.4f V in the bias block"
+                raise m.MeasureError("%s at %g C: IGP at %.4f V in vsum, %.4f V in the bias block"
                                      % (run.name, t, v, p))
     i25 = [[lo + u * sp for lo, sp in zip(i25_low, i25_span)] for u in SUM_LEVELS]
-    summer = fit_sum(temps, bias.vthn, i25, [out[r.name]["v(xsum.x)"] for r in runs],
+    summer = fit_sum(temps, bias.vthn, i25, [out[r.name]["v(x)"] for r in runs],
                      [out[r.name]["v(vrefc)"] for r in runs])
     icore = [i for r in runs for i in out[r.name][SUM_ICORE]]
 
@@ -209,7 +212,7 @@ def sum_block(env, bias, bias_line):
     out = simulate_blocks(env, "model_sum_line", TITLE + ": sum block, line", body, runs, SUM_VECTORS)
     for run in runs:
         check_window(run.name, out[run.name], run.temps, env.corner)
-    x = [out[r.name]["v(xsum.x)"][0] for r in runs]
+    x = [out[r.name]["v(x)"][0] for r in runs]
     vrefc = [out[r.name]["v(vrefc)"][0] for r in runs]
     return summer, (x, vrefc), icore
 
@@ -224,7 +227,7 @@ def buf_body(temps, pr, pc, vin, var="temper"):
         body.append("Vsel%d sel%d 0 0" % (k, k))
         terms.append("v(sel%d) * %s" % (k, pwl(var, temps, [a - b for a, b in zip(path, vin[0])])))
     body += ["Binp inp 0 V = " + " + ".join(terms),
-             "xbuf vdd_ic 0 inp vref vref pr pc buf",
+             "xbuf vdd_ic 0 inp vref vref pr pc 0 vdd_ic buf",
              "Cl vref 0 100p",
              # Newton loses the follower's first stage at a cold start; the solution does not depend on these
              ".nodeset v(xbuf.x)=0.6 v(xbuf.d)=0.9"]
@@ -262,8 +265,8 @@ def buffer_block(env, bias, model_vrefc, line_vrefc, bias_line):
 # ---- MODEL AND FIGURES -------------------------------------------------------------------
 
 def build_model(env):
-    bias, bias_line = bias_block(env)
-    summer, (line_x, line_vrefc), icore = sum_block(env, bias, bias_line)
+    bias, bias_line, igp_v = bias_block(env)
+    summer, (line_x, line_vrefc), icore = sum_block(env, bias, bias_line, igp_v)
     buffer, line_vref = buffer_block(env, bias, lambda c, t: vrefc(bias, summer, c, t), line_vrefc, bias_line)
     line = fit_line(LINE_VDD, [b["vthn"] for b in bias_line], line_x, line_vrefc, line_vref)
     return Model(bias, summer, buffer, line), icore
@@ -349,7 +352,8 @@ def measure(env):
                 sys.stderr.write("model: no target: %s\n" % e)
             write_tables(env, model, circuit)
             noise = vref_noise(env.header, env.netlist, env.top, env.workdir, UNTRIMMED_CODE, env.corner)
-            out += [(k, v) for k, v in noise.items() if k.startswith(("noise_", "density_")) or "_pct_" in k]
+            out += [(k, v) for k, v in noise.items()
+                    if k == "op_tran_mv" or k.startswith(("noise_", "density_")) or "_pct_" in k]
     except ModelError as e:
         raise m.MeasureError("model: %s" % e)
     return out

@@ -22,7 +22,7 @@ Rt0 0 t0 10k
 .tran 0.2u 550u
 .control
 set num_threads=1
-save v(vref) v(ityp) v(vdd_ic) v(x1.xi.pb) v(x1.xi.pc) v(x1.xi.n2) v(x1.xi.vthn) v(x1.xi.vrefc) v(x1.xi.xsum.x) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
+save v(vref) v(ityp) v(vdd_ic) v(x1.xi.pb) v(x1.xi.pc) v(x1.xi.n2) v(x1.xi.vthn) v(x1.xi.vrefc) v(x1.xi.x) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 run
 meas tran v50 find v(vref) at=50u
 meas tran vfin find v(vref) at=550u
@@ -30,7 +30,7 @@ meas tran vrefc_fin find v(x1.xi.vrefc) at=550u
 meas tran icore find @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids] at=550u
 meas tran ityp_end find v(ityp) at=550u
 meas tran vrefc_pp pp v(x1.xi.vrefc) from=500u to=550u
-meas tran x_pp pp v(x1.xi.xsum.x) from=500u to=550u
+meas tran x_pp pp v(x1.xi.x) from=500u to=550u
 let vrefc_pp_mv = vrefc_pp * 1000
 let x_pp_mv = x_pp * 1000
 let icore_ua = icore * 1e6

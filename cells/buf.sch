@@ -11,6 +11,8 @@ C {iopin.sym} -400 -540 0 0 {name=p4 lab=INN}
 C {iopin.sym} -400 -520 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -400 -500 0 0 {name=p6 lab=PB}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=PC}
+C {iopin.sym} -400 -460 0 0 {name=p8 lab=HOLD}
+C {iopin.sym} -400 -440 0 0 {name=p9 lab=RDY}
 T {buf: two-stage Miller follower for VREFC (about 0.95 V) into 10-100 pF. All currents are PB/PC copies of the core's unit} -400 -780 0 0 0.25 0.25 {}
 T {(w=4u l=4u at 1.5 uA, cascode w=4u l=1u on PC): tail 1 unit, stage 2 seven units, 12 uA at tt. Follower: OUT to INN outside.} -400 -750 0 0 0.25 0.25 {}
 T {Sized at the low bias end (0.9 uA units) and at ff/sf 125 C, where gm5/CL is least: PM >= 56 deg at 10-100 pF, GBW about 100 kHz at tt.} -400 -720 0 0 0.25 0.25 {}
@@ -28,12 +30,12 @@ C {lab_pin.sym} 20 -440 0 1 {name=l8 lab=VDD}
 T {MT2 w=4u l=1u ng=1: the core's cascode on PC: tail current holds against VDD (psrr); Vds 0.13 V above Vdsat at ss, 1.5 uA, VINP 1.2 V} 90 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 40 0 0 {name=M1A l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l901 lab=M1S}
-C {lab_pin.sym} -20 40 0 0 {name=l902 lab=INP}
+C {lab_pin.sym} -20 40 0 0 {name=l902 lab=INF}
 C {lab_pin.sym} 20 10 0 1 {name=l903 lab=T}
 C {lab_pin.sym} 20 40 0 1 {name=l904 lab=T}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 40 0 0 {name=M1B l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l905 lab=X}
-C {lab_pin.sym} 280 40 0 0 {name=l906 lab=INP}
+C {lab_pin.sym} 280 40 0 0 {name=l906 lab=INF}
 C {lab_pin.sym} 320 10 0 1 {name=l907 lab=M1S}
 C {lab_pin.sym} 320 40 0 1 {name=l908 lab=T}
 T {M1A, M1B w=2u l=10u in series (L 20u): W/L 0.1 at 0.8 uA, Vov 0.5 V: gm1 about 3 uS, so Cc is 3 pF for a 100 kHz GBW (a resistor-degenerated pair did the same but its poly resistors stalled the DC solve); bodies at the shared source T} 390 20 0 0 0.25 0.25 {}
@@ -122,3 +124,46 @@ C {sg13g2_pr/cap_cpara.sym} 20 1960 0 0 {name=CW4 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 20 1930 0 0 {name=l51 lab=X}
 C {lab_pin.sym} 20 1990 0 0 {name=l52 lab=VSS}
 T {CW4 wire load 10f: about 100 um: first-stage output, M4 drain to M5 gate and RZ} 110 1940 0 0 0.25 0.25 {}
+T {Start-up hold and input filter. While HOLD is high (RDY low) the output and the filter sit at VSS and the bias is cut;} 1360 -780 0 0 0.25 0.25 {}
+T {at release MS joins VREFC to the filter and the follower rises with INF instead of stepping, from a bias that starts with it (failures.md 43).} 1360 -750 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -600 0 0 {name=MS l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -630 0 1 {name=l3001 lab=INP}
+C {lab_pin.sym} 1380 -600 0 0 {name=l3002 lab=RDY}
+C {lab_pin.sym} 1420 -570 0 1 {name=l3003 lab=RFT}
+C {lab_pin.sym} 1420 -600 0 1 {name=l3004 lab=VSS}
+T {MS: joins VREFC to the filter only after HOLD has fallen (RDY is HOLD inverted),
+so VREFC never sees the grounded filter; on, it carries no DC current} 1360 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -400 0 0 {name=RF w=0.5e-6 l=2885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -430 0 0 {name=l3005 lab=RFT}
+C {lab_pin.sym} 1400 -370 0 0 {name=l3006 lab=INF}
+T {RF rppd 1.5 Mohm: with CF a 40 kHz pole on VREFC (rejection at 100 kHz) and a 3.8 us rise at release;
+large so the charge CF takes from VREFC at release moves VREFC by 80 mV at most} 1360 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -200 0 0 {name=CF model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -230 0 0 {name=l3007 lab=INF}
+C {lab_pin.sym} 1400 -170 0 0 {name=l3008 lab=VSS}
+T {CF 2.5 pF: RF CF slow enough that INF rises under the output slew (0.06 V/us at the low bias end),
+fast enough to settle in 40 us after a late release on the 10 us ramp} 1360 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MH l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l3009 lab=INF}
+C {lab_pin.sym} 1380 0 0 0 {name=l3010 lab=HOLD}
+C {lab_pin.sym} 1420 30 0 1 {name=l3011 lab=VSS}
+C {lab_pin.sym} 1420 0 0 1 {name=l3012 lab=VSS}
+T {MH: holds INF at VSS; off at 125 C it leaks pA into RF, microvolts at INF} 1360 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MHO l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 1 {name=l3013 lab=OUT}
+C {lab_pin.sym} 1380 200 0 0 {name=l3014 lab=HOLD}
+C {lab_pin.sym} 1420 230 0 1 {name=l3015 lab=VSS}
+C {lab_pin.sym} 1420 200 0 1 {name=l3016 lab=VSS}
+T {MHO: holds OUT under 50 mV while the bias is still coming up, when the core's start-up
+pulls PR low and M6 would lift OUT before the first stage can} 1360 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 400 0 0 {name=MHP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 370 0 1 {name=l3017 lab=VDD}
+C {lab_pin.sym} 1380 400 0 0 {name=l3018 lab=RDY}
+C {lab_pin.sym} 1420 430 0 1 {name=l3019 lab=PB}
+C {lab_pin.sym} 1420 400 0 1 {name=l3020 lab=VDD}
+T {MHP: pulls the bias line to VDD while held, so tail and output stage are off and the first stage
+cannot wind X up against MHO; released together with MS} 1360 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 570 0 0 {name=l3021 lab=INF}
+C {lab_pin.sym} 1400 630 0 0 {name=l3022 lab=VSS}
+T {CW5 wire load 5f: filter to the input pair} 1360 650 0 0 0.2 0.2 {}

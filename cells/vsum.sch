@@ -12,6 +12,7 @@ C {iopin.sym} -400 -20 0 0 {name=p4 lab=PC}
 C {iopin.sym} -400 0 0 0 {name=p5 lab=N2}
 C {iopin.sym} -400 20 0 0 {name=p6 lab=IGP}
 C {iopin.sym} -400 40 0 0 {name=p7 lab=VREFC}
+C {iopin.sym} -400 60 0 0 {name=p8 lab=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPF l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PB}
@@ -53,31 +54,20 @@ C {lab_pin.sym} 300 570 0 0 {name=l53 lab=DF}
 C {lab_pin.sym} 300 630 0 0 {name=l54 lab=DZ}
 T {RZ: 40 kohm, the zero that cancels X's pole;
 below 1/gm of MSH, so the loop gain above it stays under 1} 400 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=MPGD l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=MPGD l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 460 0 0 0 {name=l20 lab=IGP}
-C {lab_pin.sym} 500 30 0 1 {name=l21 lab=CGD}
+C {lab_pin.sym} 500 30 0 1 {name=l21 lab=IGP}
 C {lab_pin.sym} 500 0 0 1 {name=l22 lab=VDD}
-T {MPGD: PMOS diode of the gate-chain copy (Iref)} 440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 200 0 0 {name=MPGDC l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 170 0 1 {name=l23 lab=CGD}
-C {lab_pin.sym} 460 200 0 0 {name=l24 lab=PC}
-C {lab_pin.sym} 500 230 0 1 {name=l25 lab=IGP}
-C {lab_pin.sym} 500 200 0 1 {name=l26 lab=VDD}
-T {MPGDC: its cascode, diode taken
-at the drain (wide swing)} 440 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MPGO l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MPGD: PMOS diode of the gate-chain copy (Iref); W/L 4 in four 4 um fingers,
+so it runs near weak inversion and saturates at about 0.1 V} 440 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MPGO l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l28 lab=IGP}
-C {lab_pin.sym} 860 30 0 1 {name=l29 lab=CGO}
+C {lab_pin.sym} 860 30 0 1 {name=l29 lab=G25}
 C {lab_pin.sym} 860 0 0 1 {name=l30 lab=VDD}
-T {MPGO: 1:1 copy of Iref into the gate chain} 800 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 200 0 0 {name=MPGOC l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 170 0 1 {name=l31 lab=CGO}
-C {lab_pin.sym} 820 200 0 0 {name=l32 lab=PC}
-C {lab_pin.sym} 860 230 0 1 {name=l33 lab=G25}
-C {lab_pin.sym} 860 200 0 1 {name=l34 lab=VDD}
-T {MPGOC: cascode, G25 independent of VDD} 800 250 0 0 0.2 0.2 {}
+T {MPGO: 1:1 copy of Iref into the gate chain, no cascode: G25 sits 2.68 V up at ss, -40 C,
+and a cascode on PC left it 0.3 V short of regulation until VDD reached 3.0 V (failures.md 43)} 800 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=RG w=0.5e-6 l=1100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 370 0 0 {name=l35 lab=G25}
 C {lab_pin.sym} 840 430 0 0 {name=l36 lab=GD}

@@ -35,8 +35,8 @@ Plan review
        operating point
      - high
      - M1A at 1/5.7 of the stack's W/L (failures.md 5); now 1/5.33 with rhigh degeneration (V1)
-     - row vtx_loop_gain (bench vtxloop, max 0.5): 0.40 at tt, 0.22 to 0.506, missed at fs,
-       pending (signoff run)
+     - row vtx_loop_gain (bench vtxloop, max 0.5): 0.22 to 0.40 at the five corners, met
+       (signoff run)
    * - DR-3 stacked replica of the network
      - a copy on VTHN loses 0.9 V of gate drive, so k is not 1 and VDD moves it 60..90 mV
      - high
@@ -46,20 +46,20 @@ Plan review
      - I25 returned through the follower moves X by 10..100 mV with code and T
      - medium
      - flipped replica follower in vsum, the follower's current fixed (failures.md 2)
-     - row x_vthn (bench xvthn, codes 0 and 31, -40 and 125 C, max 2 mV): 5.9 to 7.8 mV, missed,
-       pending (signoff run)
+     - rows x_vthn and x_vthn_code (bench xvthn, recast below): bow 0.52 to 1.21 mV, out of reach;
+       change with code 0.41 to 0.71 mV, met (signoff run)
    * - DR-5 no turnaround, 2Vthp stage not 2Vthp
      - shared-well stack: Vsg gains 0.28 V of body effect, 1.6 to 2.9 times the current
      - high
      - NMOS turnaround MNI in v25gen; stack PMOS in own wells
-     - row iref_vthp (bench iref): 0.79 to 0.87 against a 0.9..1.2 window written before the
-       first run, no figure at ss; pending until recast on a threshold the stack shares
+     - row iref_vthp (bench iref, recast below): 0.88 to 0.93 at the five corners, its operating
+       point from a power-up (signoff run)
    * - DR-6 trim reach cannot cover the corners
      - V25 size moves about 30 % over corners while the reach is -20/+27 %
      - high
      - rppd, not rhigh; code solved through r(x) and clamped
-     - row trim_cover (20 samples a corner): met in all 100, worst 56.6 ppm/C; code-0 and code-31
-       slopes straddle zero at every corner (signoff run)
+     - row trim_cover (20 samples a corner): met in all 100, worst 48.6 ppm/C (sf, sample 6);
+       code-0 and code-31 slopes straddle zero at every corner (signoff run)
    * - DR-7 start-up senses its own injection
      - a PMOS copy on PB turns the injector off before PC moves; dead at ss, -40 C
      - high
@@ -95,7 +95,7 @@ Plan review
      - 114,000 whole-circuit points for one bench
      - low
      - samples run the procedure's code +-2 at 15 C steps
-     - ``.ci/run`` on a clean clone 641 s on 8 cores, the rows 568 s and the faults 67 s
+     - ``.ci/run`` on a clean clone @CI@
    * - DR-13 slew and current
      - at the low bias end stage 2 slews at 0.06 V/us
      - medium
@@ -105,13 +105,14 @@ Plan review
      - at ss, 3.0 V, -40 C the core regulates only from 2.75 V
      - medium
      - own wells for the v25gen stack; low-voltage cascodes
-     - tc_trimmed and start-up met at ss; the ss operating point fails for line, psrr and loop
-       (R2); crossings not run yet (pending ``crossings``)
+     - tc_trimmed, the start-up rows and psrr met at ss, psrr and loop with their operating point
+       from a power-up; ``make crossings`` (doc/crossings.md, run before the ready gate): every
+       block worked; ready_vdd 2.62 V at ss, -40 C (signoff run)
    * - DR-15 curvature decides the TC row
      - V25 as T^1.7 leaves 48 ppm/C after the best slope
      - high
      - MD's share of the triode overdrive chosen for curvature (failures.md 6)
-     - row tc_typ: 38.6 ppm/C at tt with the procedure's code 16 (signoff run)
+     - row tc_typ: 31.5 ppm/C at tt with the procedure's code 13 (signoff run)
 
 Second review of the plan
 -------------------------
@@ -292,6 +293,77 @@ case.
        holds CD where CA and CB sit
      - none
 
+Second version: power-up and rejection
+--------------------------------------
+
+The finding DV-2 comes from the review of the second-version plan; G1 to G7 from one helper's
+reading of the ready gate as built (cells/ready.sch, buf.sch, vsum.sch and the benches), before
+the last sizing. "signoff run" here is the run named at the end of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, result
+   * - DV-2 VREFC stays high after the bias regulates
+     - tt, -40 C, 1 ms ramp: VREF 0.906 V at VDD 2.20 V, 0.789 V at 2.40 V, final 0.726 V, because
+       vsum's gate chain has no headroom; a gate on the bias alone releases into about +23 %
+     - high
+     - the ready gate (cells/ready.sch) holds the buffer until a replica of MPGO, RG and MD reaches
+       80 % of a saturated copy plus a share of the core current; MPGO and MPGD without cascodes
+       (failures.md 43)
+     - rows vref_overshoot, ready_vdd, release_edges, vref_held, brownout_* (signoff run):
+       0 % on 10 us ramps, 1.3 to 3.3 % on 1 ms ramps; release at 1.87 to 2.62 V, one edge everywhere;
+       VREF under 0.2 mV while held; brown-out peak 1.9 to 5.3 % (missed at ff and fs, 125 C),
+       0.05 % or less 50 us after the dip; fault ready_wrong_node caught by vref_overshoot
+   * - G1 hot threshold against mismatch
+     - ff, 125 C: with twice the core-current share the threshold sat at 0.97 of the replica, and
+       one of 20 mismatch samples of trimsweep at ff read VREF at 0 V in its DC sweep
+     - high
+     - share halved (MPL1-3 W/L 1/60), copy at 0.8
+     - trim_cover at ff, 20 samples: every sample valid (signoff sim trimsweep --corner ff
+       --samples 20); startup with 20 mismatch samples on the 1 ms ramp (signoff sim startup --samples 20):
+       every sample releases once, at 2.52 to 2.70 V at ss, -40 C and 1.74 to 1.99 V at ff, 125 C;
+       VREF's overshoot reaches 2.8 % at ss, -40 C and 7.5 % at ff, 125 C, over the 5 % that
+       vref_overshoot holds at the corners (no row on samples)
+   * - G2 ready_vdd at ss, -40 C without margin
+     - sizes of the trial runs put the release at 2.69 to 2.74 V at ss, -40 C
+     - high
+     - copy and share sized for 2.62 V at ss, -40 C
+     - row ready_vdd: 2.62 V at ss, -40 C, 1.87 V at ff, 125 C (signoff run)
+   * - G3 no hysteresis
+     - 20 mV of 100 kHz ripple on a 1 ms ramp crosses the threshold several times near the trip
+     - medium
+     - none: a hysteresis current steered through a switch stopped the transient solver at the
+       flip (failures.md 45); the threshold has no margin of its own against ripple
+     - not run; release_edges is 1 on clean ramps and after the dip
+   * - G4 a gate that never holds passes the edge count
+     - a gate released already at VDD 1.0 V counts one edge, ready_vdd 1.0 V
+     - medium
+     - ready_vdd has a floor of 1.7 V, under which no corner's gate chain has headroom
+     - row ready_vdd (min 1.7 V); tests/test_release.py holds the edge rule
+   * - G5 brown-out peak margin
+     - fs, 125 C: VREF rises during the first microsecond of the dip, before the gate holds it
+     - medium
+     - none yet (failures.md 46)
+     - row brownout_peak: 5.3 % at ff and 5.2 % at fs, 125 C (signoff run), in signoff/pending
+   * - G6 line at 125 C
+     - without its cascode the gate chain's current follows VDD: about -2 mV/V on VREFC at 125 C
+       (trial deck, 2.9 to 3.6 V, ff and tt), 1.3 mV over 3.0 to 3.6 V
+     - low
+     - none: line_reg is judged at 27 C; inside its 6 mV
+     - row line_reg at 27 C: 0.47 to 0.51 mV at the five corners (was 0.29 to 0.31 with the cascodes)
+   * - G7 notes against figures
+     - buf.sch said the follower never slews and that VREFC moves by tens of mV at release; it
+       slews at about 0.04 V/us at ss, -40 C and VREFC dips by up to 80 mV
+     - low
+     - notes rewritten
+     - none needed
+
 Changes to the plan, with their reasons
 ---------------------------------------
 
@@ -336,10 +408,23 @@ Changes to the plan, with their reasons
 - **extraction**: the benches simulate Magic's extraction of the core with parallel fingers
   merged (layout/merge_fingers.py, failures.md 26).
 - **model**: the Python model (model/) is fitted from three block runs at each corner: the bias
-  block (core, startup and v25gen with I25 into a 0.7 V source and IGP held at PR), vsum alone on
-  the bias block's nets, and buf alone on the model's VREFC. Its own rows are model_reversals,
+  block (core, startup and v25gen with I25 into a 0.7 V source and IGP loaded by a copy of vsum's
+  gate-chain diode), vsum with the ready gate on the bias block's nets, and buf alone on the
+  model's VREFC. Its own rows are model_reversals,
   model_proc_tc, model_tests and the stretch row model_yield30.
 - **area**: the drawn core is 0.126 mm2, four times the plan's 0.03 mm2, mostly the trim array
   (MA and MB of 236 and 262 unit widths and the 31 A and 31 B units, every device 16 um long, with
   dummies and the HV spacing). The other blocks are not drawn;
   doc/datasheet.md gives their estimate.
+- **ready** (second version): the plan's 95 % replica threshold could not release by 2.7 V at
+  ss, -40 C, where the gate chain reaches 95 % only at 2.73 V even without cascodes. The copy is
+  at 80 % and a core-current share lifts the threshold at 125 C, where VREFC is most sensitive to
+  G25. The buffer is held by three switches (bias line to VDD, output and input filter to VSS),
+  and the filter is joined to VREFC only after they open. No hysteresis (failures.md 45).
+- **vsum** (second version): MPGD and MPGO are W/L 4 without cascodes, for the gate chain's
+  headroom at ss, -40 C (failures.md 43); X is a port, for the ready gate's replica.
+- **buf** (second version): the start-up filter (1.5 Mohm, 2.5 pF) in front of the input pair is
+  also the rejection lever; of the plan's levers it is the last, and the one that acts where the
+  dip is, in VREFC (failures.md 47).
+- **benches/measure.py**: ngspice's transient operating point runs 100 us for the whole-circuit
+  DC decks (failures.md 44); the AC benches take theirs from a power-up (op_tran_mv).

@@ -26,6 +26,7 @@ RAW_NAME = "noise_spectrum.raw"
 OP_MARK = "ALCVTREF_OP"
 NOISE_OP_MARK = "ALCVTREF_NOISE_OP"
 OP_TOL = 1e-6               # core current at the noise run's operating point against op, relative
+NODES = m.compared_nodes("xdut.xi.")
 
 
 class NoiseError(m.MeasureError):
@@ -247,10 +248,16 @@ def attribute(freqs, total, devices, cells, leaf_cells):
 
 # ---- DECK AND RUN ---------------------------------------------------------------------------
 
-def deck_text(header, netlist, top, code):
+def circuit(header, netlist, top, code, supply):
+    return m.reference_lines("alcvtref: output noise at VREF, code %d" % code, header, netlist, top,
+                             code, supply)
+
+
+# Route to the operating point: the power-up's settled voltages on every node, in place of the
+# cold-start guesses; op and .noise both start from them.
+def deck_text(header, netlist, top, code, settled):
     """The whole reference as the benches load it, an operating point, then .noise at VREF."""
-    lines = m.reference_lines("alcvtref: output noise at VREF, code %d" % code, header, netlist, top,
-                              code, "{vdd} ac 1")
+    lines = m.without_guesses(circuit(header, netlist, top, code, "{vdd} ac 1")) + [m.nodeset_line(settled)]
     lines += [
         ".control",
         "set num_threads=1",
@@ -260,6 +267,9 @@ def deck_text(header, netlist, top, code):
         "let vddv = @vsup[dc]",
         'echo "%s $&vddv"' % m.VDD_MARK,
         "op",
+    ]
+    lines += m.print_lines(m.OP_MARK, ["v(%s)" % n for n in NODES])
+    lines += [
         "let vrefop = v(vref)",
         "let icoreop = %s" % m.ICORE_PROBE,
         'echo "%s $&vrefop $&icoreop"' % OP_MARK,
@@ -326,16 +336,28 @@ def vref_noise(header, netlist, top, workdir, code=16, corner="tt"):
     """Output noise at VREF at the header's corner and temperature: a dict of figures.
 
     noise_uv_BAND is rms uV over a band, density_nv_F the density at F, and NAME_pct_BAND a
-    block's (or the poly resistors') share of the band's power.
+    block's (or the poly resistors') share of the band's power. op_tran_mv is the operating
+    point's distance from the settled power-up; where that is over the bar, the dict holds only
+    the code and op_tran_mv.
     """
     header, netlist, top, workdir = (Path(p).resolve() for p in (header, netlist, top, workdir))
     for p in (header, netlist, top):
         if not p.is_file():
             raise NoiseError("%s is not a file" % p)
     (workdir / RAW_NAME).unlink(missing_ok=True)
-    deck = deck_text(header, netlist, top, code)
+    try:
+        settled = m.powerup(workdir, "noise_powerup", circuit(header, netlist, top, code, m.POWERUP_SUPPLY),
+                            NODES)
+    except m.MeasureError as e:
+        raise NoiseError("power-up: %s" % e)
+    deck = deck_text(header, netlist, top, code, settled)
     log = m.run_ngspice(workdir, "noise", deck)
     m.check_log(log)
+    op_tran = m.op_tran_mv(dict(zip(NODES, m.printed(log, m.OP_MARK, len(NODES)))), settled, NODES)
+    reasons = m.powerup_reasons(op_tran, log)
+    if reasons:
+        sys.stderr.write("noise: no noise figures: %s\n" % "; ".join(reasons))
+        return {"code": code, "op_tran_mv": op_tran}
     state = check_operating_point(log, corner)
     raw = workdir / RAW_NAME
     if not raw.is_file():
@@ -347,7 +369,7 @@ def vref_noise(header, netlist, top, workdir, code=16, corner="tt"):
     shares, groups = attribute(freqs, total, devices, cells, leaf_cells)
     write_tables(workdir, freqs, total, groups)
 
-    figures = {"code": code, "vref_v": state["vref_v"], "icore_ua": state["icore_ua"]}
+    figures = {"code": code, "op_tran_mv": op_tran, "vref_v": state["vref_v"], "icore_ua": state["icore_ua"]}
     for band, f_lo, f_hi in BANDS:
         figures["noise_uv_" + band] = math.sqrt(band_power(freqs, total, f_lo, f_hi)) * 1e6
     for name, f in DENSITY_POINTS:

@@ -672,3 +672,29 @@ def test_bench_without_header_prints_nothing(tmp_path):
     p = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], cwd=ROOT, env=env,
                        capture_output=True, text=True, timeout=60)
     assert p.returncode != 0 and " = " not in p.stdout
+
+
+# ngspice start-up file of the measurement decks
+
+def test_start_up_file_gets_the_transient_operating_point(tmp_path, monkeypatch):
+    signoff_dir = tmp_path / "signoff"
+    signoff_dir.mkdir()
+    (signoff_dir / ".spiceinit").write_text("set num_threads=1\nosdi /some/psp103.osdi\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(signoff_dir))
+    env = m.spice_environment(tmp_path)
+    written = (Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit").read_text().splitlines()
+    assert written == ["set num_threads=1", "osdi /some/psp103.osdi", m.OPTRAN]
+    assert Path(env["SPICE_USERINIT_DIR"]) != signoff_dir
+
+
+def test_start_up_file_from_the_work_folder_without_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    (tmp_path / ".spiceinit").write_text("osdi /some/r3_cmc.osdi")
+    env = m.spice_environment(tmp_path)
+    assert (Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit").read_text() == "osdi /some/r3_cmc.osdi\n" + m.OPTRAN + "\n"
+
+
+def test_missing_start_up_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "nowhere"))
+    with pytest.raises(m.MeasureError, match="start-up file"):
+        m.spice_environment(tmp_path)

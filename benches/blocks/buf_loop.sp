@@ -20,7 +20,7 @@ IC PC 0 {ibias}
 Vin inx 0 0.95
 Rin inx INP 100k
 Vib VDD VDDB 0
-X1 VDDB 0 INP INN OUT PB PC buf
+X1 VDDB 0 INP INN OUT PB PC 0 VDDB buf
 Vprb INN OUT dc 0 ac {vac}
 Iprb 0 INN dc 0 ac {iac}
 CL OUT 0 {cload}

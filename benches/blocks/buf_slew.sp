@@ -19,7 +19,7 @@ IC PC 0 {ibias}
 Vin inx 0 pwl(0 0.55 20u 0.55 20.1u 0.95 60u 0.95 60.1u 0.55 100u 0.55)
 Rin inx INP 100k
 Vib VDD VDDB 0
-X1 VDDB 0 INP OUT OUT PB PC buf
+X1 VDDB 0 INP OUT OUT PB PC 0 VDDB buf
 CL OUT 0 100p
 
 .control

@@ -19,9 +19,9 @@ Rt0 0 t0 10k
 .nodeset v(x1.xi.xbuf.x)=0.6 v(x1.xi.xbuf.d)=0.9
 .control
 set num_threads=1
-save v(x1.xi.vrefc) v(x1.xi.xsum.x) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
+save v(x1.xi.vrefc) v(x1.xi.x) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 dc temp 125 26 -1
-let v25 = v(x1.xi.vrefc) - v(x1.xi.xsum.x)
+let v25 = v(x1.xi.vrefc) - v(x1.xi.x)
 meas dc v25a find v25 at=26
 meas dc v25b find v25 at=28
 meas dc v25_27 find v25 at=27

@@ -17,7 +17,9 @@ SHUNT = re.compile(r"^XMSH\w*$", re.IGNORECASE)
 BREAK_NET = "DF"
 PROBE_LINES = ["Vprobe SG DF dc 0 ac {vac}", "Iprobe 0 DF dc 0 ac {iac}"]
 AC_SWEEP = "dec 40 10 10g"
-POWERUP_END, POWERUP_KEEP = "400u", "399u"
+NODES = m.compared_nodes("xdut.xi.")
+VTHN = "xdut.xi.vthn"
+FIGURE_MARK = "acfig"
 
 
 def opened_netlist(text):
@@ -71,71 +73,24 @@ def circuit_lines(env, netlist_path, code, supply):
     return lines
 
 
-# Newton finds no operating point of the whole circuit at some corners (the buffer's loop), so
-# the bench powers the circuit up in a transient first and hands every node's final voltage
-# to the AC deck as a nodeset. The AC deck must still solve its own operating point.
-def powerup_deck(env, netlist_path, code):
-    lines = circuit_lines(env, netlist_path, code, "pwl(0 0 10u {vdd})")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "option numdgt=12",
-        "tran 0.2u %s %s" % (POWERUP_END, POWERUP_KEEP),
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata powerup.txt all",
-        'echo "%s"' % m.END_MARK,
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def final_voltages(path):
-    """{node: voltage} at the last point of the power-up; only plain node voltages."""
-    if not path.is_file():
-        raise m.MeasureError("%s: ngspice wrote no points" % path.name)
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
-        raise m.MeasureError("%s: no points" % path.name)
-    names, last = lines[0].split(), lines[-1].split()
-    if len(names) != len(last) or names[0] != "time":
-        raise m.MeasureError("%s: header and last row differ" % path.name)
-    out = {}
-    for name, value in zip(names[1:], last[1:]):
-        if name.startswith("i(") or "#" in name or name.endswith("#branch"):
-            continue
-        node = name[2:-1] if name.startswith("v(") else name
-        if not re.fullmatch(r"[A-Za-z0-9_.]+", node) or node.startswith(("n.", "@")):
-            continue
-        out[node] = float(value)
-    for needed in ("vref", "xdut.xi.vrefc", "xdut.xi.vthn", "xdut.xi.xsum.x"):
-        if needed not in out:
-            raise m.MeasureError("power-up: node %s missing" % needed)
-    return out
-
-
-def ac_deck(env, netlist_path, code, nodes):
-    lines = circuit_lines(env, netlist_path, code, "{vdd}")
-    lines += [".nodeset " + " ".join("v(%s)=%.9g" % (n, v) for n, v in sorted(nodes.items()))]
+# Route to the operating point: Newton finds none of the whole circuit at some corners (the
+# buffer's loop), so the bench powers the circuit up first and hands every node's settled voltage
+# to the AC deck as a nodeset; op and both ac runs start from them.
+def ac_deck(env, netlist_path, code, settled):
+    lines = circuit_lines(env, netlist_path, code, "{vdd}") + [m.nodeset_line(settled)]
     lines += [
         ".control",
         "set num_threads=1",
         "option numdgt=12",
         "op",
-        "let icore = @n.xdut.xi.xsum.xmpf.nsg13_hv_pmos[ids]",
-        "let ityp = v(ityp)",
-        'echo "ICORE $&icore $&ityp"',
-        "let vref = v(vref)",
-        "let vrefc = v(xdut.xi.vrefc)",
-        "let vx = v(xdut.xi.xsum.x)",
-        "let vthn = v(xdut.xi.vthn)",
-        'echo "NODES $&vref $&vrefc $&vx $&vthn"',
-        # voltage injection, then current injection, from the same operating point
+    ]
+    lines += m.print_lines(m.OP_MARK, ["v(%s)" % n for n in NODES + (VTHN,)] + [m.ICORE_PROBE, "v(ityp)"])
+    lines += [
+        # voltage injection, then current injection; each ac solves its operating point again
         "alterparam vac=1",
         "reset",
         "ac " + AC_SWEEP,
+        "let icore_first = " + m.ICORE_PROBE,
         "let vx1 = v(xdut.xi.xsum.df)",
         "alterparam vac=0",
         "alterparam iac=1",
@@ -151,11 +106,9 @@ def ac_deck(env, netlist_path, code, nodes):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.txt fr lre lim",
-        'echo "%s"' % m.END_MARK,
-        ".endc",
-        ".end",
-        "",
     ]
+    lines += m.print_lines(FIGURE_MARK, ["ac1.icore_first", m.ICORE_PROBE])
+    lines += ['echo "%s"' % m.END_MARK, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -217,30 +170,31 @@ def measure(env):
     netlist.write_text(opened_netlist(env.netlist.read_text()))
     for name in ("powerup.txt", "loop.txt"):
         (env.workdir / name).unlink(missing_ok=True)
-    m.check_log(m.run_ngspice(env.workdir, "powerup", powerup_deck(env, netlist, code)))
-    nodes = final_voltages(env.workdir / "powerup.txt")
-    log = m.run_ngspice(env.workdir, "vsumloop", ac_deck(env, netlist, code, nodes))
+    settled = m.powerup(env.workdir, "powerup", circuit_lines(env, netlist, code, m.POWERUP_SUPPLY),
+                        NODES + (VTHN,))
+    log = m.run_ngspice(env.workdir, "vsumloop", ac_deck(env, netlist, code, settled))
     m.check_log(log)
-    if "Transient op started" in log:
-        raise m.MeasureError("no DC operating point (transient fallback)")
-    icore = [ln.split()[1:] for ln in log.splitlines() if ln.startswith("ICORE ")]
-    found = [ln.split()[1:] for ln in log.splitlines() if ln.startswith("NODES ")]
-    if len(icore) != 1 or len(found) != 1:
-        raise m.MeasureError("no core current or node voltages in the log")
-    icore_a, ityp_a = (float(v) for v in icore[0])
-    if not 0.5 < icore_a / ityp_a < 2:
-        raise m.MeasureError("core current %g A out of its window (typical %g A)" % (icore_a, ityp_a))
-    vref, vrefc, vx, vthn = (float(v) for v in found[0])
+    values = m.printed(log, m.OP_MARK, len(NODES) + 3)
+    icore, ityp = values[-2:]
+    icore_first, icore_second = m.printed(log, FIGURE_MARK, 2)
+    op = dict(zip(NODES + (VTHN,), values))
+    op_tran = m.op_tran_mv(op, settled, NODES)
+    figures = [("op_tran_mv", op_tran), ("icore_ua", icore * 1e6)]
+
+    reasons = m.op_reasons(op_tran, log, icore, ityp, [icore_first, icore_second])
     # the operating point must be the working state: buffer following, X on VTHN
+    vref, vrefc, vx, vthn = op["vref"], op[NODES[1]], op[NODES[2]], op[VTHN]
     if abs(vref - vrefc) > 0.02 or abs(vx - vthn) > 0.05:
-        raise m.MeasureError("operating point off: VREF %g VREFC %g X %g VTHN %g" % (vref, vrefc, vx, vthn))
+        reasons.append("operating point off: VREF %g VREFC %g X %g VTHN %g" % (vref, vrefc, vx, vthn))
+    if reasons:
+        sys.stderr.write("vsumloop: no pm_deg: %s\n" % "; ".join(reasons))
+        return figures
     freq, loop = read_loop(env.workdir / "loop.txt")
     pm, fu, dc, _ = phase_margin(freq, loop)
-    return [
+    return figures + [
         ("pm_deg", pm),
         ("unity_mhz", fu / 1e6),
         ("dc_gain_db", 20 * math.log10(dc)),
-        ("icore_ua", icore_a * 1e6),
     ]
 
 

@@ -25,21 +25,21 @@ Rt0 b0 t0 10k
 .nodeset v(x1.xi.xbuf.x)=0.6 v(x1.xi.xbuf.d)=0.9
 .control
 set num_threads=1
-save v(x1.xi.xsum.x) v(x1.xi.vthn) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
+save v(x1.xi.x) v(x1.xi.vthn) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 dc temp 125 -40 -5
-let dx0 = (v(x1.xi.xsum.x) - v(x1.xi.vthn)) * 1000
+let dx0 = (v(x1.xi.x) - v(x1.xi.vthn)) * 1000
 let ratio0 = @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids] / v(ityp)
 let vhigh = @vdd[dc]
 * reset drops both alter and the save list, so it comes first
 reset
-save v(x1.xi.xsum.x) v(x1.xi.vthn) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
+save v(x1.xi.x) v(x1.xi.vthn) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 alter Vb4 dc = $&vhigh
 alter Vb3 dc = $&vhigh
 alter Vb2 dc = $&vhigh
 alter Vb1 dc = $&vhigh
 alter Vb0 dc = $&vhigh
 dc temp 125 -40 -5
-let dx31 = (v(x1.xi.xsum.x) - v(x1.xi.vthn)) * 1000
+let dx31 = (v(x1.xi.x) - v(x1.xi.vthn)) * 1000
 let ratio31 = @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids] / v(ityp)
 
 * span of X - VTHN over both sweeps

@@ -13,7 +13,8 @@ slope-trimmed by a static 5-bit code (pins T4..T0) and its output is buffered in
      │ MI1,2  │◀│ Vthn    │  N2   │|Vthp|/R│  PR  │ r(x) │       │ X = Vthn   │  PR   │Miller│ 10..100 pF
      └────────┘ │ extract │──────────────────────────────────────▶│ + I25·Rtri │       └─────┘
         SEN     └─────────┘                  T4..T0 ▲             └────────────┘
-     core = vtx + trim (cells/core.sch), drawn by layout/core.py and simulated extracted
+     core = vtx + trim (cells/core.sch), drawn by layout/core.py and simulated extracted;
+     ready (replica of vsum's gate chain) holds buf off, VREF at VSS, until the chain has headroom
 
 - `vtx` sets VTHN, a copy of Vthn, with a self-biased loop (stack M1B, M2B; follower M1A at
   1/5.33 of their W/L; M1VTH with rhigh source degeneration).
@@ -23,7 +24,10 @@ slope-trimmed by a static 5-bit code (pins T4..T0) and its output is buffered in
   the output side and a group of B units to the diode side, or both to a dump node.
 - `vsum` copies VTHN to X (flipped replica follower) and adds V25 = I25·Rtri across a triode NMOS
   whose overdrive (Iref through RG, diode MD on X) makes V25 rise with temperature.
-- `buf` is a two-stage Miller follower biased from PR.
+- `buf` is a two-stage Miller follower biased from PR, behind a 1.5 Mohm, 2.5 pF input filter.
+- `ready` holds the buffer off (bias line at VDD, VREF and the filter at VSS) until a quarter-scale
+  replica of vsum's gate chain into X carries 80 % of a saturated copy, plus a small share of the
+  core current; then the buffer follows the filter up to VREFC. It has no hysteresis.
 
 There is no logic: the trim code is a static pin set, and its complements are made by HV inverters
 inside `trim`. The specification's logic checks (self-checking bench, reset test, OpenROAD flow, a
@@ -33,37 +37,48 @@ logic fault) therefore have nothing to judge.
 
 The datasheet (doc/datasheet.md) has every figure with its plots, the production trim procedure,
 the trim yield, the error budget, noise and area. The figures below are from
-`signoff run signoff/alcvtref.toml` in a clean-clone CI run of dafd5fc, with the core (vtx + trim)
-drawn by layout/core.py and simulated from its extraction (Magic's, parallel fingers merged), and
-the other four blocks as xschem schematics, as the specification places them. signoff prints such
+`signoff run signoff/alcvtref.toml` on the tree of @RUNHASH@ (this machine, 2026-12-26), with the core
+(vtx + trim) drawn by layout/core.py and simulated from its extraction (Magic's, parallel fingers
+merged), and the other five blocks as xschem schematics, as the specification places them. signoff prints such
 a row as "met on the schematic" because the bench also holds blocks without a layout. "tt" is
 3.3 V, 27 C. Rows marked "model" are the Python model's (model/, fitted from block runs at each
 corner); the rest are the circuit's.
 
 | Row (limit) | Figure | Where | Status |
 |---|---|---|---|
-| tc_typ: box TC with the procedure's code (<= 60 ppm/C) | 31.7 ppm/C, code 13 | tt | met |
-| tc_trimmed (<= 60 ppm/C, every corner) | 24.9 to 43.2 ppm/C | all five corners | met |
-| tc_trimmed_30, stretch (<= 30 ppm/C) | 24.9 to 43.2 ppm/C | all five | met at fs only (stretch) |
-| trim_step (5..20 ppm/C per LSB) | 12.0 to 16.4 | all five | met |
+| tc_typ: box TC with the procedure's code (<= 60 ppm/C) | 31.5 ppm/C, code 13 | tt | met |
+| tc_trimmed (<= 60 ppm/C, every corner) | 24.2 to 43.6 ppm/C | all five corners | met |
+| tc_trimmed_30, stretch (<= 30 ppm/C) | 24.2 to 43.6 ppm/C | all five | met at fs only (stretch) |
+| trim_step (5..20 ppm/C per LSB) | 11.8 to 15.9 | all five | met |
 | trim_monotonic (0 reversals) | 0 | all five | met |
-| trim_cover (<= 60 ppm/C, 20 samples a corner) | 16.1 to 46.8 ppm/C (worst sf, sample 17) | 100 samples | met |
-| line_reg (<= 6 mV) | 0.29 to 0.31 mV | all five, 27 C, code 16 | met |
-| psrr (>= 20 dB at 100 kHz) | 20.3 to 28.5 dB | all five | met |
-| phase_margin (>= 50 deg, 10..100 pF) | 65.8 to 84.9 deg | all five | met |
-| startup_10us, startup_1ms, startup_zero (<= 1 %) | 0 % | all five, -40 and 125 C | met |
-| idd (<= 50 uA) | 28.8 uA | tt | met |
-| model_fit (<= 1 mV), model against circuit | 0.13 mV | tt (0.11 to 0.16 elsewhere) | met |
+| trim_cover (<= 60 ppm/C, 20 samples a corner) | 16.5 to 48.6 ppm/C (worst sf, sample 6) | 100 samples | met |
+| line_reg (<= 6 mV) | 0.47 to 0.51 mV | all five, 27 C, code 16 | met |
+| psrr (>= 20 dB at 100 kHz) | 29.6 to 38.1 dB | all five | met |
+| phase_margin (>= 50 deg, 10..100 pF) | 66.3 to 84.9 deg | all five | met |
+| startup_10us, startup_1ms, startup_zero (<= 1 %) | 0 to 0.17 % | all five, -40 and 125 C | met |
+| idd (<= 50 uA) | 29.8 uA | tt | met |
+| model_fit (<= 1 mV), model against circuit | 0.12 mV | tt | met |
 | model_reversals (0), model | 0 | all five | met |
-| model_proc_tc (<= 60 ppm/C), model | 25.9 to 35.2 ppm/C | 20 samples, tt | met |
-| model_yield30, stretch (>= 0.9), model | 0.25 | 20 samples, tt | missed (stretch) |
+| model_proc_tc (<= 60 ppm/C), model | 29.5 to 35.6 ppm/C | 20 samples, tt | met |
+| model_yield30, stretch (>= 0.9), model | 0.05 | 20 samples, tt | missed (stretch) |
+| vref_overshoot (<= 5 %, goal 2), own | 0 % on 10 us ramps, 1.3 to 3.3 % on 1 ms | all five, -40 and 125 C | met (goal missed at 3 of 20) |
+| ready_vdd (1.7 to 2.7 V), own | 1.87 to 2.62 V | all five, -40 and 125 C, 1 ms ramp | met |
+| release_edges, brownout_edges (exactly 1), own | 1 | all five, -40 and 125 C | met |
+| vref_held (<= 100 mV), own | 0.10 mV | all five, -40 and 125 C | met |
+| brownout_peak (<= 5 %), own | 1.9 to 5.3 % | all five, -40 and 125 C | missed at ff and fs, 125 C (pending) |
+| brownout_settle (<= 1 %), own | 0.05 % or less | all five, -40 and 125 C | met |
+| psrr_margin (>= 26 dB, goal 30), own | 29.6 to 38.1 dB | all five | met (goal missed at ff) |
+| idd_budget (<= 35 uA), own | 29.8 uA | tt | met |
 | model_tests (0 failed) | 0 | | met |
 
-Own rows of the design review (doc/design_review.rst), same run: v25_slope 820 to 939 uV/K;
-vtx_loop_gain 0.22 to 0.40; iref_vthp 0.88 to 0.93; trim_step_min 11.4 and trim_step_max
-17.1 ppm/C; vsum_phase_margin 59.0 to 83.3 deg (all met). x_vthn (1.0 to 1.8 mV against 0.5) and
-x_vthn_code (1.20 mV at ff against 1.0) are missed and recorded out of reach: three attempts
-(doc/attempts/x_vthn_1.md to _3.md) meet them only by giving up 3 to 9 ppm/C of box TC.
+Own rows of the design review (doc/design_review.rst), same run: v25_slope 815 to 930 uV/K;
+vtx_loop_gain 0.22 to 0.40; iref_vthp 0.88 to 0.93; trim_step_min 11.3 and trim_step_max
+16.5 ppm/C; vsum_phase_margin 57.2 to 78.0 deg; x_vthn_code 0.41 to 0.71 mV (all met). x_vthn
+(0.52 to 1.21 mV against 0.5) is missed and recorded out of reach: three attempts
+(doc/attempts/x_vthn_1.md to _3.md) meet it only by giving up 3 to 9 ppm/C of box TC.
+The AC and noise benches (psrr, loop, iref, vsumloop, the model's .noise) take their operating
+point from a power-up and print op_tran_mv, its largest difference from the settled power-up on
+VREF, VREFC, X and the buffer's first stage: at most 0.003 mV.
 
 The production procedure reads VREF at codes 0 and 31 at -40 and 125 C and solves for a target
 chord slope of 18.23 ppm/C, taken once from the typical model. Against the zero-chord code it
@@ -80,8 +95,10 @@ shows it.
 
 Planted faults: trim_bit_swapped (caught by trim_monotonic, and as trim_bit_swapped_model by the
 model's model_reversals), startup_never_injects (startup_zero), model_sign and model_step (the
-model's own tests, row model_tests), and core_unit_miswired (LVS in alcvtref_core). `make
-crossings` was run outside CI (doc/crossings.md): every block works at the three crossing corners.
+model's own tests, row model_tests), ready_wrong_node (vref_overshoot: the replica's mirror gate on
+VSS instead of IGP lets the buffer go at 1.56 V at ff, 125 C, and VREF overshoots by 44 %) and core_unit_miswired (LVS in
+alcvtref_core). `make crossings` was run outside CI before the ready gate (doc/crossings.md): every
+block worked at the three crossing corners; it has not been run again since.
 
 ## Use
 
@@ -115,15 +132,17 @@ ff) and named out of reach, and SIGNOFF PASS for alcvtref_core.
     layout/     core.py (draws the core with the kit's PCells), merge_fingers.py (the simulated
                 extraction), png.py (the layout picture)
     rules/      own rule scripts: LU.b on every part of N+, wide-metal spacing; the device-range check
-    benches/    plain ngspice decks (line, psrr, loop, startup, zerostart, idd; blocks/ for the review
+    benches/    plain ngspice decks (line, startup, brownout, zerostart, idd; blocks/ for the review
                 rows; core/ for the core alone) and the command benches trim.py, trimsweep.py,
-                vrefmodel.py (bench model), modeltests.py, blocks/vsumloop.py with benches/measure.py
+                psrr.py, loop.py, vrefmodel.py (bench model), modeltests.py, blocks/iref.py,
+                blocks/vsumloop.py with benches/measure.py
     model/      the Python model: blocks.py (fits of the block runs), vref.py (Vref and the trim),
                 noise.py (.noise at VREF), procedure.py (the production trim procedure),
                 set_target.py, yield_report.py, budget.py
     tests/      pytest of the measurement code, the model, the procedure, the noise integration,
                 the yield and budget scripts, the plots, the rule scripts, the device-range check,
-                the finger merge and zerostart's gates; tests/cases (own inputs, stand-in tops);
+                the finger merge, the AC benches' power-up operating point, zerostart's gates and
+                the ready gate's figures; tests/cases (own inputs, stand-in tops);
                 tests/faults (planted bugs)
     signoff/    alcvtref.toml (every row), alcvtref_core.toml (the drawn core), the locked
                 alcvtref.limits.toml, pending; extract/ (Magic's extraction for make extracted) and
@@ -133,4 +152,5 @@ ff) and named out of reach, and SIGNOFF PASS for alcvtref_core.
                 crossings.md, attempts/ (recorded attempts)
 
 cells/buf.sch was first typed out during its design by a short script that is not kept, and has
-been edited by hand since; the other schematics but trim.sch are written by hand.
+been edited by hand since; its start-up switches and filter, and cells/ready.sch, were typed out by
+another such script and edited by hand since. The other schematics but trim.sch are written by hand.

@@ -38,7 +38,7 @@ the low end of the trim; at ff_wcs the slope at code 31 is +79 ppm/C (zero near 
 
 At ss_bcs with 33 pF the loop bench found no operating point ("timestep too small" in ngspice's
 transient fallback, failures.md 13); the 10 and 100 pF runs of the same corner gave 83.4 and 73.5
-degrees. With two more initial guesses in benches/loop.sp (VREFC 0.7 V, VTHN 0.55 V) the case
+degrees. With two more initial guesses in benches/loop.sp (VREFC 0.7 V, VTHN 0.55 V; the deck is since replaced by benches/loop.py) the case
 solves: `signoff sim signoff/crossings/alcvtref_crossings.toml loop --corner
 ss_bcs,fast_hot_low,ff_wcs` gave 83.4, 79.7 and 73.5 degrees at ss_bcs (10, 33, 100 pF), 65.7 to
 84.1 degrees over the three crossings, and the locked corners stayed at 65.8 to 84.9 degrees

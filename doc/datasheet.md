@@ -10,8 +10,11 @@ output is buffered and drives 10 to 100 pF.
 - `trim` scales Iref into I25 = r(code) Iref with r(x) = (236 + 3x)/(262 + x), 0.901 to 1.123.
 - `vsum` copies VTHN to its node X and adds V25 = I25 Rtri across a triode NMOS. Rtri rises with
   temperature as 1/mobility, so V25 rises (about +0.87 mV/K at tt) against VTHN's fall (-0.87 mV/K).
-- `buf` is a two-stage Miller follower; `startup` pulls PB and PC down while the extractor's sense copy
-  carries no current, which takes it out of its zero-current state.
+- `buf` is a two-stage Miller follower behind a 1.5 Mohm, 2.5 pF input filter; `startup` pulls PB and
+  PC down while the extractor's sense copy carries no current, which takes it out of its
+  zero-current state.
+- `ready` holds the buffer off, with VREF and the filter at VSS, until a replica of vsum's gate chain
+  shows that the chain has headroom; then the buffer follows the filter up to VREFC.
 
 Only the slope is trimmed. VREF's value at 27 C and the buffer's offset are not trimmed, and they
 spread with process and mismatch (below). VREF is about 0.72 V at code 16, tt, 27 C.
@@ -45,29 +48,37 @@ unless the row says otherwise. "Circuit" means the whole reference on transistor
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| tc_typ: box TC -40..125 C at the procedure's code | <= 60 ppm/C | 31.7 ppm/C (code 13) | tt | circuit |
-| tc_trimmed | <= 60 ppm/C | 24.9 to 43.2 ppm/C | five corners | circuit |
-| tc_trimmed_30 (stretch) | <= 30 ppm/C | 24.9 to 43.2 ppm/C, met at fs only | five corners | circuit |
-| trim_step, mean step per LSB | 5 to 20 ppm/C | 12.0 to 16.4 ppm/C | five corners | circuit |
+| tc_typ: box TC -40..125 C at the procedure's code | <= 60 ppm/C | 31.5 ppm/C (code 13) | tt | circuit |
+| tc_trimmed | <= 60 ppm/C | 24.2 to 43.6 ppm/C | five corners | circuit |
+| tc_trimmed_30 (stretch) | <= 30 ppm/C | 24.2 to 43.6 ppm/C, met at fs only | five corners | circuit |
+| trim_step, mean step per LSB | 5 to 20 ppm/C | 11.8 to 15.9 ppm/C | five corners | circuit |
 | trim_monotonic | 0 reversals | 0 | five corners | circuit |
-| trim_cover: some code meets 60 ppm/C | <= 60 ppm/C | 16.1 to 46.8 ppm/C | 20 mismatch samples at each corner | circuit |
-| line_reg, 3.0 to 3.6 V, 27 C, code 16 | <= 6 mV | 0.29 to 0.31 mV | five corners | circuit |
-| psrr at 100 kHz, 100 pF | >= 20 dB | 20.3 to 28.5 dB | five corners | circuit |
-| phase_margin, 10 to 100 pF | >= 50 deg | 65.8 to 84.9 deg | five corners | circuit |
-| startup_10us, startup_1ms, startup_zero | <= 1 % | 0 % | five corners, -40 and 125 C | circuit |
-| idd | <= 50 uA | 28.8 uA | tt | circuit |
-| model_fit: model against circuit, codes 0, 16, 31 | <= 1 mV | 0.13 mV (0.11 to 0.16 at the other corners) | tt | model and circuit |
+| trim_cover: some code meets 60 ppm/C | <= 60 ppm/C | 16.5 to 48.6 ppm/C | 20 mismatch samples at each corner | circuit |
+| line_reg, 3.0 to 3.6 V, 27 C, code 16 | <= 6 mV | 0.47 to 0.51 mV | five corners | circuit |
+| psrr at 100 kHz, 100 pF | >= 20 dB | 29.6 to 38.1 dB | five corners | circuit |
+| phase_margin, 10 to 100 pF | >= 50 deg | 66.3 to 84.9 deg | five corners | circuit |
+| startup_10us, startup_1ms, startup_zero | <= 1 % | 0 to 0.17 % | five corners, -40 and 125 C | circuit |
+| idd | <= 50 uA | 29.8 uA | tt | circuit |
+| model_fit: model against circuit, codes 0, 16, 31 | <= 1 mV | 0.12 mV | tt | model and circuit |
 | model_reversals | 0 | 0 | five corners | model |
-| model_proc_tc: box TC at the procedure's code | <= 60 ppm/C | 25.9 to 35.2 ppm/C | 20 mismatch samples, tt | model |
-| model_yield30 (stretch) | >= 0.9 | 0.25 | 20 mismatch samples, tt | model |
+| model_proc_tc: box TC at the procedure's code | <= 60 ppm/C | 29.5 to 35.6 ppm/C | 20 mismatch samples, tt | model |
+| model_yield30 (stretch) | >= 0.9 | 0.05 | 20 mismatch samples, tt | model |
 | model_tests | 0 failed | 0 | | model's own tests |
-| v25_slope (design review) | 300 to 1500 uV/K | 820 to 939 uV/K | five corners | circuit |
+| v25_slope (design review) | 300 to 1500 uV/K | 815 to 930 uV/K | five corners | circuit |
 | vtx_loop_gain | <= 0.5 | 0.22 to 0.40 | five corners | circuit |
 | iref_vthp | 0.8 to 1.1 | 0.88 to 0.93 | five corners | circuit |
-| trim_step_min, trim_step_max | >= 5, <= 20 ppm/C | 11.4 and 17.1 ppm/C | five corners | circuit |
-| vsum_phase_margin | >= 50 deg | 59.0 to 83.3 deg | five corners, codes 0 and 31 | circuit |
-| x_vthn: bow of X - VTHN | <= 0.5 mV | 1.0 to 1.8 mV, missed, out of reach | five corners | circuit |
-| x_vthn_code | <= 1 mV | 0.70 to 1.20 mV, missed at ff, out of reach | five corners | circuit |
+| trim_step_min, trim_step_max | >= 5, <= 20 ppm/C | 11.3 and 16.5 ppm/C | five corners | circuit |
+| vsum_phase_margin | >= 50 deg | 57.2 to 78.0 deg | five corners, codes 0 and 31 | circuit |
+| x_vthn: bow of X - VTHN | <= 0.5 mV | 0.52 to 1.21 mV, missed, out of reach | five corners | circuit |
+| x_vthn_code | <= 1 mV | 0.41 to 0.71 mV | five corners | circuit |
+| vref_overshoot: VREF over final during power-up | <= 5 % (goal 2) | 0 % (10 us ramp), 1.3 to 3.3 % (1 ms) | five corners, -40 and 125 C | circuit |
+| ready_vdd: supply at release, 1 ms ramp | 1.7 to 2.7 V | 1.87 to 2.62 V | five corners, -40 and 125 C | circuit |
+| release_edges, power-up and after the dip | exactly 1 | 1 | five corners, -40 and 125 C | circuit |
+| vref_held: VREF while held | <= 100 mV | 0.10 mV | five corners, -40 and 125 C | circuit |
+| brownout_peak: VREF over final, 20 us dip to 1.5 V | <= 5 % | 1.9 to 5.3 %, missed at ff and fs, 125 C | five corners, -40 and 125 C | circuit |
+| brownout_settle: 50 us after the dip | <= 1 % | 0.05 % or less | five corners, -40 and 125 C | circuit |
+| psrr_margin (goal 30 dB) | >= 26 dB | 29.6 to 38.1 dB | five corners | circuit |
+| idd_budget | <= 35 uA | 29.8 uA | tt | circuit |
 
 x_vthn and x_vthn_code are the design review's own rows. Three recorded attempts (doc/attempts)
 show that meeting them costs 3 to 9 ppm/C of box TC at the best code, so the design keeps the bow.
@@ -202,20 +213,31 @@ spreads by 5.2 mV (one sigma) with mismatch, mostly from VTHN and from vsum's fo
 
 ![Buffer loop gain](plot_loop.png)
 
-- Supply current: 28.8 uA at tt, 3.3 V, 27 C, code 16 (bench idd, the mean over 400 to 500 us
-  after a 10 us ramp).
-- Start-up: 50 us after the end of a 10 us or a 1 ms supply ramp, and 50 us after a release from
-  the zero-current state, VREF is within 1 % of its final value at every corner, at -40 and 125 C
-  (0 % in every run). The plot shows a hazard that no row judges: during a slow ramp VREF rises
-  with the supply before it settles. In the startup bench's waveforms of the run named at the
-  end, on the 1 ms ramp it peaks at 1.33 to 1.49 V (VDD 1.9 to 2.3 V) at every corner, then falls
-  back to its final value; on the 10 us ramp it overshoots by 82 to 255 mV. The summing stage's
-  output VREFC stays near VDD until VDD reaches about 2.15 V,
-  because the bias has not regulated yet, and the buffer follows it (doc/failures.md, 40). A load
-  that must never see more than VREF's final value needs its own power-good gating.
-- Supply rejection: 20.3 to 28.5 dB at 100 kHz with 100 pF (25.5 dB at tt; 66.5 dB at DC, tt).
-- Buffer stability: phase margin 65.8 to 84.9 deg from 10 to 100 pF at every corner; the loop
-  crosses unity near 100 kHz at tt (83.8 deg at 10 pF, 70.4 deg at 100 pF).
+- Supply current: 29.8 uA at tt, 3.3 V, 27 C, code 16 (bench idd, the mean over 400 to 500 us
+  after a 10 us ramp). The ready gate's replica and comparator take about 0.8 uA of it.
+- Start-up: VREF stays under 0.2 mV until the ready gate releases the buffer, then rises with the
+  buffer's input filter (about 4 us) to its final value. On the 1 ms ramp the gate releases at
+  1.87 V (ff, 125 C) to 2.62 V (ss, -40 C), once, and VREF's peak is 1.3 to 3.3 % over its final
+  value; on the 10 us ramp the core starts after the ramp and VREF never passes its final value.
+  50 us after either ramp VREF is within 0.17 % of its final value, and within 0.08 % after a
+  release from the zero-current state. The gate releases when a quarter-scale replica of vsum's
+  gate chain (MPGO, RG, MD into X) carries 80 % of a saturated copy of the same mirror, plus a
+  share of the core current that lifts the threshold hot, where VREFC is most sensitive to the
+  chain's headroom.
+- Brown-out: after a 20 us dip of the supply to 1.5 V (1 us edges) VREF is within 0.05 % of its
+  final value 50 us after the supply is back, and the gate releases once. In the first
+  microsecond of the dip, before the gate takes hold, VREF rises 1.9 to 5.3 % (5.3 % at ff and
+  5.2 % at fs, 125 C, over the project's 5 %; doc/failures.md, 46).
+- Mismatch of the gate (not a row): over 20 samples at ss, -40 C on the 1 ms ramp the release
+  is 2.52 to 2.70 V and the overshoot up to 2.8 %; at ff, 125 C the release is 1.74 to 1.99 V
+  and the overshoot up to 7.5 %, over the 5 % that the corner row holds. Every sample releases once.
+- Supply rejection: 29.6 to 38.1 dB at 100 kHz with 100 pF (34.8 dB at tt; 62.4 dB at DC, tt).
+  The dip at 100 kHz is in VREFC, so the buffer's input filter (a 40 kHz pole with vsum's triode
+  as its source resistance) is what lifts it. Every AC bench takes its operating point from a
+  power-up: it differs from the settled power-up by at most 0.003 mV on VREF, VREFC, X and the
+  buffer's first stage.
+- Buffer stability: phase margin 66.3 to 84.9 deg from 10 to 100 pF at every corner; the loop
+  crosses unity near 100 kHz at tt. vsum's loop, now with the gate's replica on X: 57.2 to 78.0 deg.
 
 ## Noise
 
@@ -247,22 +269,26 @@ the mirrors must be made larger.
 | Part | Area | How it is known |
 |---|---|---|
 | core (vtx and trim) | 0.126 mm2 | drawn (layout/core.py), signoff's core.area_um2 |
-| startup, v25gen, vsum, buf | about 0.036 mm2 | estimate, not drawn |
-| whole | about 0.16 mm2 | drawn core plus the estimate |
+| startup, v25gen, vsum, buf, ready | about 0.053 mm2 | estimate, not drawn |
+| whole | about 0.18 mm2 | drawn core plus the estimate |
 
-The estimate scales the other blocks' device areas from their netlists (1311 um2 of MOS gate,
-987 um2 of poly resistor, 3025 um2 of MIM capacitor) by what the drawn core needed for its MOS
+The estimate scales the other blocks' device areas from their netlists (1488 um2 of MOS gate,
+4630 um2 of poly resistor, 4934 um2 of MIM capacitor) by what the drawn core needed for its MOS
 (about 22 times its gate area, with the HV spacing, dummies and routing), by 3 for the resistors
 and by 1.2 for the capacitors. The plan's budget was 0.03 mm2 for the core and 0.1 mm2 in all;
 most of the core is the trim array, whose 16 um long unit devices are sized for matching.
 
 ## Where the figures come from
 
-- Circuit rows, the model's corner runs (max_err_mv, noise, the budget's corner columns) and the
-  plots other than the yield: `.ci/run` on a clean clone of dafd5fc with an empty HOME, which
-  runs `make test` and in it `signoff run signoff/alcvtref.toml` (extracted core, the other
-  blocks as schematics), on this machine on 2026-12-25; doc/plots.py read its
-  build/signoff/alcvtref/spec.
+- The results table, the start-up, brown-out, rejection, current and stability figures, the area
+  estimate and the plots plot_startup.png and plot_psrr.png: `signoff run signoff/alcvtref.toml`
+  (extracted core, the other blocks as schematics) on the tree of @RUNHASH@, on this machine on
+  2026-12-26; doc/plots.py read its build/signoff/alcvtref/spec. The gate's mismatch figures:
+  `signoff sim signoff/alcvtref.toml startup --samples 20` on the same tree.
+- Not made again since the ready gate and the gate chain's change (both move VREF by under
+  1 mV and tc_typ by 0.2 ppm/C): the corner table of the trim procedure, the noise table, the
+  error budget's corner columns and the other plots, from `.ci/run` on a clean clone of dafd5fc
+  with an empty HOME on 2026-12-25 (`signoff run` in `make test`).
 - Yield and the budget's mismatch columns: `make yield` on the working tree that became 4e3a128
   (300 samples at tt, model), and `make budget`.
 - The procedure's target: the bench model at tt, nominal (`make procedure`), 18.23 ppm/C.

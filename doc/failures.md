@@ -153,7 +153,7 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     integral is taken in Python, and the devices must add up to the total spectrum within 0.1 %.
 33. **.noise refused under `option klu`.** Fix: the noise deck sets `option sparse`.
 34. **The loop bench found no operating point at ss MOS with bcs passives, 33 pF** (a crossing).
-    Fix: initial guesses for VREFC and VTHN beside the buffer's (benches/loop.sp); the figures at
+    Fix: initial guesses for VREFC and VTHN beside the buffer's (benches/loop.sp, since replaced by benches/loop.py, whose operating point comes from a power-up); the figures at
     the locked corners are unchanged.
 35. **The model's V25 law missed the vsum block by 0.67 mV at 125 C** with V25 quadratic in I25.
     At 125 C the triode carries V25 at up to half its overdrive. Fix: the triode law
@@ -199,3 +199,48 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     kit's PCell library writes its preprocessed modules under fixed names in the temp folder and
     removes them, and the faults trim_bit_swapped and trim_bit_swapped_model built their cores at
     the same time. Fix: every KLayout run in the Makefile gets its own TMPDIR under build/tmp.
+43. **VREF rode the supply during power-up** (40 traced further; DV-2). Two causes, one after the
+    other: until the bias regulates, the trim's mirror sources more than the triode MT sinks; after
+    that, vsum's gate chain (G25 = X + Vgs(MD) + Iref RG) has no headroom yet. At ss, -40 C, G25
+    sits 2.68 V up, and with MPGO cascoded on PC the chain reached 95 % of its current only at
+    VDD 2.84 V and was 0.3 % short at 3.0 V. Fixes: MPGO and MPGD lose their cascodes and become
+    W/L 4 near weak inversion (95 % at 2.73 V); the new cell `ready` holds the buffer until a
+    quarter-scale replica of MPGO, RG and MD into X carries 80 % of a saturated copy, plus a share
+    of the core current that raises the threshold hot, where VREFC is four times as sensitive to
+    G25. Tried and dropped on the way (trial decks on build/netlist, signoff sim at the five
+    corners, -40 and 125 C): holding the buffer by pulling its first-stage node to VDD (it slewed
+    out at release and overshot 10 to 22 %); holding its input at VSS behind a 500 kohm, 8 pF
+    filter with the bias on (the first stage wound up against the output pull-down, 3 to 13 % on
+    the 1 ms ramp); a 2 Mohm, 8 pF filter (under 1 % overshoot, but 4 to 19 % short 50 us after a
+    10 us ramp); a filter loading VREFC while held (VREFC sagged toward X, the replica saw it and
+    the gate chattered hundreds of times). Kept: while held the
+    buffer's bias line is at VDD, its output and its input filter (1.5 Mohm, 2.5 pF) at VSS, and the
+    filter is joined to VREFC only after MH lets go, so the follower tracks its own rising input.
+44. **Whole-circuit operating points failed once the ready gate was in** (trim at tt: box TC
+    1211 ppm/C at code 31). Newton, gmin and source stepping all fail on the comparator and its
+    inverters, and ngspice's transient operating point, 10 us long by default, ended with the
+    buffer's filter half charged, so the first point of each DC sweep (125 C) sat 100 to 150 mV
+    low. Nodesets of the gate's nodes, and of every node from a power-up at code 0, did not help at
+    code 31. Fix: `optran 1 1 1 0.2u 100u 0` in signoff/alcvtref.toml's [spice] init: the
+    transient operating point now runs 100 us from the zero state, a power-up that settles the
+    gate and the filter (trim at tt: code 13, 31.3 ppm/C against 31.7 before the gate).
+45. **Transient runs stopped at the gate's flip** ("Timestep too small", trouble with node
+    vdd_ic) at a few corners: tt, -40 C on the 10 us ramp, ff and sf, 125 C in a 10 us power-up
+    with 0.5 us steps. Each small change to the circuit or the options moved the failure
+    elsewhere. Bare switch gates and a hysteresis current steered through a floating node were
+    the two parts that made it likely: 96 fF on the gates of the switches and no hysteresis
+    removed it in every run since. The comparator's threshold replaces the hysteresis margin:
+    release_edges is 1 at every corner on both ramps and after the brown-out.
+46. **VREF rose 2 to 5 % in the first microseconds of a brown-out** (brownout bench, 3.3 V to
+    1.5 V in 1 us). The buffer's output moves up before the gate takes hold of it, most at 125 C.
+    With the hysteresis of the first sizing the gate did not take hold at all at ff, 125 C (at
+    1.5 V the replica still carried 77 % of the copy, over the lowered threshold) and VREF rode up
+    20 %. Twice the core-current share met the row (4.8 % at fs, 125 C) but put the threshold at
+    0.97 of the replica at ff, 125 C, too close for mismatch (G1 in the review table). Kept: no
+    hysteresis, copy at 0.8, the single share; brownout_peak is 5.3 % at ff and 5.2 % at fs,
+    125 C, in signoff/pending. The first-microsecond rise itself is not traced.
+47. **Supply rejection at 100 kHz: levers tried** (own row psrr_margin, 26 dB). VREF follows VREFC
+    within 1 dB at 100 kHz, so the dip is in VREFC, not in the buffer (ff: VREFC -19.2 dB).
+    2 pF from VDD to the buffer's bias PR, to PC, to PB or to IGP: no change (under 0.5 dB). 5 pF
+    on VREFC: +3 dB; 20 pF: +12 dB. Kept: the start-up filter in front of the buffer (1.5 Mohm,
+    2.5 pF with MT as the source), 29.6 to 38.1 dB at the five corners (signoff sim psrr).
