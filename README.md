@@ -37,7 +37,7 @@ logic fault) therefore have nothing to judge.
 
 The datasheet (doc/datasheet.md) has every figure with its plots, the production trim procedure,
 the trim yield, the error budget, noise and area. The figures below are from
-`signoff run signoff/alcvtref.toml` on the tree of @RUNHASH@ (this machine, 2026-12-26), with the core
+`signoff run signoff/alcvtref.toml` on the working tree that became 108ac77 (this machine, 2026-12-26; the circuits and benches as committed), with the core
 (vtx + trim) drawn by layout/core.py and simulated from its extraction (Magic's, parallel fingers
 merged), and the other five blocks as xschem schematics, as the specification places them. signoff prints such
 a row as "met on the schematic" because the bench also holds blocks without a layout. "tt" is

@@ -282,7 +282,7 @@ most of the core is the trim array, whose 16 um long unit devices are sized for 
 
 - The results table, the start-up, brown-out, rejection, current and stability figures, the area
   estimate and the plots plot_startup.png and plot_psrr.png: `signoff run signoff/alcvtref.toml`
-  (extracted core, the other blocks as schematics) on the tree of @RUNHASH@, on this machine on
+  (extracted core, the other blocks as schematics) on the working tree that became 108ac77 (its circuits and benches), on this machine on
   2026-12-26; doc/plots.py read its build/signoff/alcvtref/spec. The gate's mismatch figures:
   `signoff sim signoff/alcvtref.toml startup --samples 20` on the same tree.
 - Not made again since the ready gate and the gate chain's change (both move VREF by under
