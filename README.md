@@ -117,13 +117,12 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
-installs what it uses and calls `make test`. On a clean clone of dafd5fc with an empty HOME,
-`.ci/run` took 1202 s on 8 cores (the alcvtref rows 760 s, its five faults 393 s) and exited 0.
-alcvtref ended SIGNOFF OPEN (x_vthn and x_vthn_code, recorded out of reach, in signoff/pending)
-and alcvtref_core SIGNOFF PASS (run on this machine, 2026-12-25).
-`signoff run --release` on the working tree of e7e7096 (same machine and day) ends SIGNOFF OPEN
-for alcvtref, with x_vthn and x_vthn_code printed unmet at their best figures (1.8 and 1.2 mV at
-ff) and named out of reach, and SIGNOFF PASS for alcvtref_core.
+installs what it uses and calls `make test`. On a clean clone of deb2106 with an empty HOME,
+`.ci/run` took 1841 s on 8 cores (the alcvtref rows 1101 s, its six faults 688 s) and exited 0,
+just over the 30 minutes aimed at. alcvtref ended SIGNOFF OPEN (x_vthn, recorded out of reach, and
+brownout_peak, in signoff/pending) and alcvtref_core SIGNOFF PASS (run on this machine,
+2026-12-26); every row figure equals that of the run named above. `signoff run --release` was not
+run on this version; with brownout_peak open and not recorded out of reach it would not pass.
 
 ## Tree
 
