@@ -31,13 +31,7 @@ def circuit(env, cload, supply):
         '.include "%s"' % env.netlist,
         '.include "%s"' % env.top,
         '.include "%s"' % m.WINDOW_INC,
-        "Vsup vsup 0 %s" % supply,
-        "Rsup vsup vdd_ic 1",
-    ]
-    for source, bit in zip(m.PIN_SOURCES, m.bits(CODE)):
-        pin = source[:-1]
-        lines.append("V%s %s 0 %s" % (pin, source, "{vdd}" if bit else "0"))
-        lines.append("R%s %s %s 10k" % (pin, source, pin))
+    ] + m.supply_and_pins(supply, CODE)
     return lines + [
         "xdut vdd_ic 0 vref fb t4 t3 t2 t1 t0 alcvtref_open",
         "Vi fb vref dc 0 ac 0",

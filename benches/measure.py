@@ -367,6 +367,16 @@ def dc_args(grid):
     return "%g %g %g" % (grid[-1], grid[0], -step)   # swept from hot to cold (see deck_text)
 
 
+def supply_and_pins(supply, code):
+    """Supply through 1 ohm into vdd_ic; trim pins at CODE, each through 10 kohm."""
+    lines = ["Vsup vsup 0 %s" % supply, "Rsup vsup vdd_ic 1"]
+    for n, b in zip(PIN_SOURCES, bits(code)):
+        pin = n[:-1]
+        lines.append("V%s %s 0 %s" % (pin, n, "{vdd}" if b else "0"))
+        lines.append("R%s %s %s 10k" % (pin, n, pin))
+    return lines
+
+
 def reference_lines(title, header, netlist, top, code=0, supply="{vdd}"):
     """Header, leaf cells, top; supply through 1 ohm, trim pins at CODE through 10 kohm, 100 pF on
     VREF: the reference as every bench of this file loads it."""
@@ -375,13 +385,7 @@ def reference_lines(title, header, netlist, top, code=0, supply="{vdd}"):
         '.include "%s"' % header,
         '.include "%s"' % netlist,
         '.include "%s"' % top,
-        "Vsup vsup 0 %s" % supply,
-        "Rsup vsup vdd_ic 1",
-    ]
-    for n, b in zip(PIN_SOURCES, bits(code)):
-        pin = n[:-1]
-        lines.append("V%s %s 0 %s" % (pin, n, "{vdd}" if b else "0"))
-        lines.append("R%s %s %s 10k" % (pin, n, pin))
+    ] + supply_and_pins(supply, code)
     return lines + [
         "xdut vdd_ic 0 vref t4 t3 t2 t1 t0 alcvtref",
         "Cl vref 0 100p",
@@ -544,6 +548,13 @@ SAME_OP_REL = 1e-6          # core current at an analysis's own operating point 
 FALLBACK_NOTES = ("gmin stepping", "source stepping", "Transient op started")
 OP_MARK = "opnode"
 TIMESTEP_NOTE = "Timestep too small"
+
+
+def windowed_reference(title, env, code, supply):
+    """reference_lines with the core-current window's typical curve (v(ityp))."""
+    return reference_lines(title, env.header, env.netlist, env.top, code, supply) + [
+        '.include "%s"' % WINDOW_INC,
+    ]
 
 
 def compared_nodes(path):

@@ -12,9 +12,7 @@ FIGURE_MARK = "acfig"
 
 
 def circuit(env, supply):
-    return m.reference_lines(TITLE, env.header, env.netlist, env.top, CODE, supply) + [
-        '.include "%s"' % m.WINDOW_INC,
-    ]
+    return m.windowed_reference(TITLE, env, CODE, supply)
 
 
 # Route to the operating point: the power-up's settled voltages on every node, in place of the

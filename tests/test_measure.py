@@ -579,24 +579,7 @@ def test_stub_procedure_x_known_answers():
 
 def run_bench(tmp_path, bench, seed="", top=STUB):
     """Run a bench as sign-off does, at tt, 3.3 V; return (exit code, {figure: value}, stdout)."""
-    init = tmp_path / "init"
-    kit.write_spiceinit(init)
-    header = tmp_path / "header.spice"
-    header.write_text(kit.model_header(seed=seed))
-    netlist = tmp_path / "leaf.spice"
-    netlist.write_text("* leaf cells: none, the stub top holds its own\n")
-    run = tmp_path / "run"
-    run.mkdir(exist_ok=True)
-    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-               SIGNOFF_DIR=str(run), SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27",
-               SIGNOFF_SEED=seed, SPICE_USERINIT_DIR=str(init), ALCVTREF_TOP=str(top))
-    p = subprocess.run([sys.executable, str(ROOT / "benches" / bench)], cwd=ROOT, env=env,
-                       capture_output=True, text=True, timeout=120)
-    figs = {}
-    for ln in p.stdout.splitlines():
-        name, value = re.fullmatch(r"([a-z0-9_]+) = (\S+)", ln).groups()
-        figs[name] = float(value)
-    return p.returncode, figs, p.stdout + p.stderr
+    return kit.run_bench(tmp_path, bench, top, seed=seed)
 
 
 def test_trim_bench_on_stub(tmp_path):
@@ -698,3 +681,10 @@ def test_missing_start_up_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "nowhere"))
     with pytest.raises(m.MeasureError, match="start-up file"):
         m.spice_environment(tmp_path)
+
+
+def test_supply_and_pins_code_16():
+    lines = m.supply_and_pins("{vdd}", 16)
+    assert lines[:4] == ["Vsup vsup 0 {vdd}", "Rsup vsup vdd_ic 1", "Vt4 t4s 0 {vdd}", "Rt4 t4s t4 10k"]
+    assert lines[4:] == ["Vt3 t3s 0 0", "Rt3 t3s t3 10k", "Vt2 t2s 0 0", "Rt2 t2s t2 10k",
+                         "Vt1 t1s 0 0", "Rt1 t1s t1 10k", "Vt0 t0s 0 0", "Rt0 t0s t0 10k"]

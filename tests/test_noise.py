@@ -252,13 +252,7 @@ def test_kit_poly_resistor_makes_thermal_noise(tmp_path, kind, w, l):
 # ---- WHOLE DECK ON THE STUB ------------------------------------------------------------------
 
 def stub_run(tmp_path, monkeypatch, cells=STUB_CELLS):
-    init = tmp_path / "init"
-    kit.write_spiceinit(init)
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
-    header = tmp_path / "header.spice"
-    header.write_text(kit.model_header())
-    run = tmp_path / "run"
-    run.mkdir()
+    header, run = kit.signoff_folders(tmp_path, monkeypatch)
     return nz.vref_noise(header, cells, STUB_TOP, run, code=16), run
 
 

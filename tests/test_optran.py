@@ -1,12 +1,6 @@
-"""Tests of the AC and noise benches' operating point against a power-up: the comparison in
-benches/measure.py, and end to end through ngspice on tests/cases/stub_optran.spice, benches/psrr.py,
-benches/loop.py and benches/blocks/iref.py; vsumloop's and the noise run's use of it."""
-
 import cmath
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -281,24 +275,7 @@ def moved_stub(tmp_path, **params):
 
 def run_bench(tmp_path, bench, top=STUB, cload="33p"):
     """Run a bench as sign-off does, at tt, 3.3 V, 27 C; return (exit code, {figure: value}, output)."""
-    init = tmp_path / "init"
-    kit.write_spiceinit(init)
-    header = tmp_path / "header.spice"
-    header.write_text(kit.model_header())
-    netlist = tmp_path / "leaf.spice"
-    netlist.write_text("* leaf cells: none, the stub top holds its own\n")
-    run = tmp_path / "run"
-    run.mkdir(exist_ok=True)
-    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-               SIGNOFF_DIR=str(run), SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27",
-               SIGNOFF_SEED="", SIGNOFF_CLOAD=cload, SPICE_USERINIT_DIR=str(init), ALCVTREF_TOP=str(top))
-    p = subprocess.run([sys.executable, str(ROOT / "benches" / bench)], cwd=ROOT, env=env,
-                       capture_output=True, text=True, timeout=120)
-    figs = {}
-    for ln in p.stdout.splitlines():
-        name, value = re.fullmatch(r"([a-z0-9_]+) = (\S+)", ln).groups()
-        figs[name] = float(value)
-    return p.returncode, figs, p.stdout + p.stderr
+    return kit.run_bench(tmp_path, bench, top, env_extra={"SIGNOFF_CLOAD": cload})
 
 
 def test_psrr_on_the_stub(tmp_path):
@@ -386,13 +363,7 @@ def noise_run(tmp_path, monkeypatch, old, new):
     assert text.count(old) == 1
     cells = tmp_path / "cells.spice"
     cells.write_text(text.replace(old, new))
-    init = tmp_path / "init"
-    kit.write_spiceinit(init)
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
-    header = tmp_path / "header.spice"
-    header.write_text(kit.model_header())
-    run = tmp_path / "run"
-    run.mkdir()
+    header, run = kit.signoff_folders(tmp_path, monkeypatch)
     return nz.vref_noise(header, cells, NOISE_TOP, run, code=16)
 
 

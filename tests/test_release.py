@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -28,25 +27,8 @@ RELEASE_FIGURES = ("release_edges", "ready_vdd", "vref_held_mv")
 
 def run_deck(tmp_path, deck, top=STUB, tramp=None):
     """A deck on a stand-in top at tt, 3.3 V, 27 C; returns ({figure: value}, log)."""
-    kit.write_spiceinit(tmp_path)
-    title, body = deck.read_text().split("\n", 1)
-    assert body.count(".include ../cells/alcvtref.spice") == 1
-    assert body.count(".include icore_window.inc") == 1
-    body = body.replace(".include ../cells/alcvtref.spice", ".include %s" % top)
-    body = body.replace(".include icore_window.inc", ".include %s" % (ROOT / "benches" / "icore_window.inc"))
-    if tramp:
-        assert body.count(".param tramp=10u") == 1
-        body = body.replace(".param tramp=10u", ".param tramp=%s" % tramp)
-    (tmp_path / "run.sp").write_text(title + "\n" + kit.model_header() + body)
-    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=120)
-    log = p.stdout + p.stderr
-    figs = {}
-    for ln in log.splitlines():
-        hit = re.fullmatch(r"([a-z0-9_]+) = (\S+)", ln.strip())
-        if hit:
-            figs[hit.group(1)] = float(hit.group(2))
-    return figs, log
+    changes = [(".param tramp=10u", ".param tramp=%s" % tramp)] if tramp else []
+    return kit.run_deck(tmp_path, deck, top, changes=changes)
 
 
 def stub(tmp_path, changes=(), **params):

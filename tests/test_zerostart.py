@@ -1,5 +1,3 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -17,23 +15,7 @@ STUB_ERR_PCT = 2.0
 
 def run_deck(tmp_path, top=STUB, temp=27):
     """benches/zerostart.sp on a stand-in top at tt, 3.3 V; returns ({figure: value}, log)."""
-    kit.write_spiceinit(tmp_path)
-    header = kit.model_header(temp=temp)
-    title, body = DECK.read_text().split("\n", 1)
-    assert body.count(".include ../cells/alcvtref.spice") == 1
-    assert body.count(".include icore_window.inc") == 1
-    body = body.replace(".include ../cells/alcvtref.spice", ".include %s" % top)
-    body = body.replace(".include icore_window.inc", ".include %s" % (ROOT / "benches" / "icore_window.inc"))
-    (tmp_path / "run.sp").write_text(title + "\n" + header + body)
-    p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=120)
-    log = p.stdout + p.stderr
-    figs = {}
-    for ln in log.splitlines():
-        hit = re.fullmatch(r"([a-z0-9_]+) = (\S+)", ln.strip())
-        if hit:
-            figs[hit.group(1)] = float(hit.group(2))
-    return figs, log
+    return kit.run_deck(tmp_path, DECK, top, temp=temp)
 
 
 def stub_with(tmp_path, old, new):

@@ -13,9 +13,7 @@ STACK_NODES = ("vdd_ic", "xdut.xi.xv25.s3", "xdut.xi.xv25.g1")
 
 
 def circuit(env, supply):
-    return m.reference_lines(TITLE, env.header, env.netlist, env.top, CODE, supply) + [
-        '.include "%s"' % m.WINDOW_INC,
-    ]
+    return m.windowed_reference(TITLE, env, CODE, supply)
 
 
 # Route to the operating point: the power-up's settled voltages on every node, in place of the
