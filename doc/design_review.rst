@@ -95,8 +95,8 @@ Plan review
      - 114,000 whole-circuit points for one bench
      - low
      - samples run the procedure's code +-2 at 15 C steps
-     - ``.ci/run`` on a clean clone of deb2106 with an empty HOME: 1841 s on 8 cores, the alcvtref
-       rows 1101 s and its six faults 688 s, just over the 30 minutes aimed at
+     - ``.ci/run`` on a clean clone of 6e13bdb with an empty HOME: 1819 s on 8 cores, the alcvtref
+       rows 1075 s and its six faults 690 s, just over the 30 minutes aimed at
    * - DR-13 slew and current
      - at the low bias end stage 2 slews at 0.06 V/us
      - medium

@@ -117,8 +117,8 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
-installs what it uses and calls `make test`. On a clean clone of deb2106 with an empty HOME,
-`.ci/run` took 1841 s on 8 cores (the alcvtref rows 1101 s, its six faults 688 s) and exited 0,
+installs what it uses and calls `make test`. On a clean clone of 6e13bdb with an empty HOME,
+`.ci/run` took 1819 s on 8 cores (the alcvtref rows 1075 s, its six faults 690 s) and exited 0,
 just over the 30 minutes aimed at. alcvtref ended SIGNOFF OPEN (x_vthn, recorded out of reach, and
 brownout_peak, in signoff/pending) and alcvtref_core SIGNOFF PASS (run on this machine,
 2026-12-26); every row figure equals that of the run named above. `signoff run --release` was not
