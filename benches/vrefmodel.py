@@ -137,7 +137,7 @@ def check_window(name, result, temps, corner):
 # IGP_TOL_V checks the copy against vsum's own diode in the sum block.
 
 BIAS_BODY = [
-    "xcore vdd_ic 0 pb pc n2 vthn sen irefc i25 t4 t3 t2 t1 t0 core",
+    "xcore vdd_ic 0 pb pc n2 vthn sen irefc i25 0 0 t4 t3 t2 t1 t0 core",   # MF (DF, X) idle: it is in the sum block
     "Viref irefc iref 0",
     "xsu vdd_ic 0 pb pc sen startup",
     "xv25 vdd_ic 0 pb pc iref igps pr v25gen",
@@ -177,7 +177,12 @@ def sum_body(temps, pb, pc, n2, igp, i25_low, i25_span, var="temper"):
         "Bigp igp 0 I = " + pwl(var, temps, igp),
         "Vlevel level 0 0",
         "Bi25 0 vrefc I = %s + v(level) * %s" % (pwl(var, temps, i25_low), pwl(var, temps, i25_span)),
-        "xsum vdd_ic 0 pb pc n2 igp vrefc x vsum",
+        "xsum vdd_ic 0 pb pc igp vrefc x df vsum",
+        # vsum's replica follower MF, drawn in the core beside M1A: its four segments typed in
+        "XMF_1 df n2 f1 0 sg13_hv_nmos w=1.5u l=4u ng=1 m=1",
+        "XMF_2 f1 n2 f2 0 sg13_hv_nmos w=1.5u l=4u ng=1 m=1",
+        "XMF_3 f2 n2 f3 0 sg13_hv_nmos w=1.5u l=4u ng=1 m=1",
+        "XMF_4 f3 n2 x 0 sg13_hv_nmos w=1.5u l=4u ng=1 m=1",
         "xrdy vdd_ic 0 pb igp x hold rdy ready",
     ]
 

@@ -6,10 +6,10 @@
 
 * The reference with its buffer's feedback input FB brought out, for the loop-gain bench only.
 .subckt alcvtref_open VDD VSS VREF FB T4 T3 T2 T1 T0
-xcore VDD VSS PB PC N2 VTHN SEN IREF VREFC T4 T3 T2 T1 T0 core
+xcore VDD VSS PB PC N2 VTHN SEN IREF VREFC DF X T4 T3 T2 T1 T0 core
 xsu VDD VSS PB PC SEN startup
 xv25 VDD VSS PB PC IREF IGP PR v25gen
-xsum VDD VSS PB PC N2 IGP VREFC X vsum
+xsum VDD VSS PB PC IGP VREFC X DF vsum
 xbuf VDD VSS VREFC FB VREF PR PC HOLD RDY buf
 xrdy VDD VSS PB IGP X HOLD RDY ready
 .ends

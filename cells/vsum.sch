@@ -9,10 +9,10 @@ C {iopin.sym} -400 -80 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -60 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -40 0 0 {name=p3 lab=PB}
 C {iopin.sym} -400 -20 0 0 {name=p4 lab=PC}
-C {iopin.sym} -400 0 0 0 {name=p5 lab=N2}
 C {iopin.sym} -400 20 0 0 {name=p6 lab=IGP}
 C {iopin.sym} -400 40 0 0 {name=p7 lab=VREFC}
 C {iopin.sym} -400 60 0 0 {name=p8 lab=X}
+C {iopin.sym} -400 80 0 0 {name=p9 lab=DF}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPF l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PB}
@@ -24,19 +24,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=CF}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=PC}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=DF}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VDD}
-T {MPFC: cascode} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MF1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l9 lab=DF}
-C {lab_pin.sym} -20 400 0 0 {name=l10 lab=N2}
-C {lab_pin.sym} 20 430 0 1 {name=l11 lab=F1}
-C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VSS}
-T {MF1, MF2: replica follower, M1A's two segments
-at M1A's current, so X = VTHN} -40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 400 0 0 {name=MF2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 370 0 1 {name=l49 lab=F1}
-C {lab_pin.sym} -220 400 0 0 {name=l50 lab=N2}
-C {lab_pin.sym} -180 430 0 1 {name=l51 lab=X}
-C {lab_pin.sym} -180 400 0 1 {name=l52 lab=VSS}
+T {MPFC: cascode; DF goes to the replica follower MF, drawn in the core beside M1A} -40 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MSH l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=X}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=DF}

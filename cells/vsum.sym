@@ -23,17 +23,17 @@ T {PB} -35 -26 0 0 0.15 0.15 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=PC dir=inout}
 L 7 -60 0 -40 0 {}
 T {PC} -35 -6 0 0 0.15 0.15 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=N2 dir=inout}
+B 5 -62.5 17.5 -57.5 22.5 {name=IGP dir=inout}
 L 7 -60 20 -40 20 {}
-T {N2} -35 14 0 0 0.15 0.15 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=IGP dir=inout}
+T {IGP} -35 14 0 0 0.15 0.15 {}
+B 5 -62.5 37.5 -57.5 42.5 {name=VREFC dir=inout}
 L 7 -60 40 -40 40 {}
-T {IGP} -35 34 0 0 0.15 0.15 {}
-B 5 -62.5 57.5 -57.5 62.5 {name=VREFC dir=inout}
+T {VREFC} -35 34 0 0 0.15 0.15 {}
+B 5 -62.5 57.5 -57.5 62.5 {name=X dir=inout}
 L 7 -60 60 -40 60 {}
-T {VREFC} -35 54 0 0 0.15 0.15 {}
-B 5 -62.5 77.5 -57.5 82.5 {name=X dir=inout}
+T {X} -35 54 0 0 0.15 0.15 {}
+B 5 -62.5 77.5 -57.5 82.5 {name=DF dir=inout}
 L 7 -60 80 -40 80 {}
-T {X} -35 74 0 0 0.15 0.15 {}
+T {DF} -35 74 0 0 0.15 0.15 {}
 T {@symname} -30 -100 0 0 0.2 0.2 {}
 T {@name} -30 105 0 0 0.2 0.2 {}

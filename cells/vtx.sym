@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -80 40 -80 {}
-L 4 -40 80 40 80 {}
-L 4 -40 -80 -40 80 {}
-L 4 40 -80 40 80 {}
+L 4 -40 120 40 120 {}
+L 4 -40 -80 -40 120 {}
+L 4 40 -80 40 120 {}
 B 5 -62.5 -62.5 -57.5 -57.5 {name=VDD dir=inout}
 L 7 -60 -60 -40 -60 {}
 T {VDD} -35 -66 0 0 0.15 0.15 {}
@@ -32,5 +32,11 @@ T {VTHN} -35 34 0 0 0.15 0.15 {}
 B 5 -62.5 57.5 -57.5 62.5 {name=SEN dir=inout}
 L 7 -60 60 -40 60 {}
 T {SEN} -35 54 0 0 0.15 0.15 {}
+B 5 -62.5 77.5 -57.5 82.5 {name=DF dir=inout}
+L 7 -60 80 -40 80 {}
+T {DF} -35 74 0 0 0.15 0.15 {}
+B 5 -62.5 97.5 -57.5 102.5 {name=X dir=inout}
+L 7 -60 100 -40 100 {}
+T {X} -35 94 0 0 0.15 0.15 {}
 T {@symname} -30 -100 0 0 0.2 0.2 {}
-T {@name} -30 85 0 0 0.2 0.2 {}
+T {@name} -30 125 0 0 0.2 0.2 {}

@@ -9,7 +9,7 @@ import pya
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = Path(os.environ.get("CORE_NETLIST", ROOT / "build" / "netlist" / "core.spice"))
 OUT = Path(os.environ.get("CORE_GDS", ROOT / "build" / "layout" / "core.gds"))
-PORTS = "VDD VSS PB PC N2 VTHN SEN IREF I25 T4 T3 T2 T1 T0".split()
+PORTS = "VDD VSS PB PC N2 VTHN SEN IREF I25 DF X T4 T3 T2 T1 T0".split()
 
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)

@@ -8,7 +8,8 @@
 .include ../../cells/alcvtref.spice
 Vdd vdd 0 {vdd}
 Vpb pb 0 2.4
-X1 vdd 0 pb pc n2 vthn sen iref i25 t4 t3 t2 t1 t0 core
+* DF and X (vsum's replica follower, drawn in the core) at VSS: no current, N2 sees its gate
+X1 vdd 0 pb pc n2 vthn sen iref i25 0 0 t4 t3 t2 t1 t0 core
 Xsu vdd 0 pb pc sen startup
 XMCOPY ccopy pb vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
 XMCOPYC dcopy pc ccopy vdd sg13_hv_pmos w=4u l=1u ng=1 m=1

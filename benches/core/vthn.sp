@@ -1,6 +1,7 @@
 * vthn: the extractor's VTHN from -40 to 125 C, the core alone (code 16, about 1.5 uA through the trim)
 Vdd vdd 0 {vdd}
-X1 vdd 0 pb pc n2 vthn sen iref i25 vdd 0 0 0 0 core
+* DF and X (vsum's replica follower, drawn in the core) at VSS: no current, N2 sees its gate
+X1 vdd 0 pb pc n2 vthn sen iref i25 0 0 vdd 0 0 0 0 core
 * a resistor, not a current sink, loads the trim's diode side: a sink drives IREF far below ground
 * whenever the core is not yet running
 Riref iref 0 1.7meg
