@@ -156,6 +156,27 @@ def slope_ppm(temps, vref):
     return stv / stt / vbar * 1e6
 
 
+def second_order(temps, vref):
+    """Least-squares coefficient of T^2 in VREF against T, V/K^2."""
+    temps = _finite(temps, "second-order temperatures")
+    vref = _finite(vref, "second-order VREF")
+    n = len(temps)
+    if len(vref) != n or n < 3:
+        raise MeasureError("second order: %d temperatures, %d VREF points" % (n, len(vref)))
+    tbar = sum(temps) / n
+    x = [t - tbar for t in temps]
+    s2 = sum(u ** 2 for u in x) / n
+    s3 = sum(u ** 3 for u in x) / n
+    # T^2 made orthogonal to 1 and T over these points
+    if s2 <= 0:
+        raise MeasureError("second order: no temperature spread")
+    q = [u ** 2 - s2 - s3 / s2 * u for u in x]
+    qq = sum(v ** 2 for v in q)
+    if qq <= 1e-12 * (s2 ** 2) * n:
+        raise MeasureError("second order: temperatures on fewer than three points")
+    return sum(v * w for v, w in zip(q, vref)) / qq
+
+
 def trim_steps(slopes):
     """slope(c+1) - slope(c) for c = 0..30, from slopes {code: ppm/C} over all 32 codes."""
     if set(slopes) != set(CODES):
@@ -195,6 +216,36 @@ def best_tc(tcs):
         bits(c)
     code = min(tcs, key=lambda c: (tcs[c], c))
     return tcs[code], code
+
+
+RESIDUAL_POINTS = 100     # settings between two adjacent codes
+
+
+def residual_tc(sweeps):
+    """(least box TC, code) over settings between adjacent codes, VREF taken straight between
+    the two codes' sweeps: the bow left when the slope is set exactly. sweeps is {code: (temps,
+    vref)} over consecutive codes on one grid; on a tie the lower setting."""
+    codes = sorted(sweeps)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise MeasureError("residual TC: codes %s are not two or more consecutive codes" % codes)
+    for c in codes:
+        bits(c)
+    temps = _finite(sweeps[codes[0]][0], "residual TC temperatures")
+    curves = {}
+    for c in codes:
+        t, v = sweeps[c]
+        if len(t) != len(temps) or any(abs(a - b) > TEMP_TOL_C for a, b in zip(_finite(t, "residual TC temperatures"), temps)):
+            raise MeasureError("residual TC: code %d is not on the grid of code %d" % (c, codes[0]))
+        curves[c] = _finite(v, "residual TC VREF of code %d" % c)
+    best = None
+    for c in codes[:-1]:
+        low, high = curves[c], curves[c + 1]
+        for k in range(RESIDUAL_POINTS + 1):
+            f = k / RESIDUAL_POINTS
+            tc = box_tc_ppm(temps, [a + f * (b - a) for a, b in zip(low, high)])
+            if best is None or tc < best[0]:
+                best = (tc, c + f)
+    return best
 
 
 def sample_codes(code):
@@ -403,7 +454,7 @@ def reference_lines(title, header, netlist, top, code=0, supply="{vdd}"):
 SOURCE_STEPPING = ".options gminsteps=0"
 
 
-def deck_text(title, header, netlist, top, runs, op_options=SOURCE_STEPPING):
+def deck_text(title, header, netlist, top, runs, op_options=SOURCE_STEPPING, vectors=VECTORS):
     """The bench deck: the reference; per run: set the pins, sweep temperature, write NAME.txt."""
     lines = reference_lines(title, header, netlist, top) + ([op_options] if op_options else []) + [
         ".control",
@@ -411,7 +462,7 @@ def deck_text(title, header, netlist, top, runs, op_options=SOURCE_STEPPING):
         "option numdgt=12",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(VECTORS),
+        "save " + " ".join(vectors),
         "let vddv = @vsup[dc]",
         'echo "%s $&vddv"' % VDD_MARK,
     ]
@@ -419,11 +470,11 @@ def deck_text(title, header, netlist, top, runs, op_options=SOURCE_STEPPING):
         lines.append("* %s: code %d, %s C" % (run.name, run.code, dc_args(run.grid)))
         lines.append("destroy all")
         lines.append("reset")   # each code from a fresh operating point, not from the last sweep's end
-        lines.append("save " + " ".join(VECTORS))   # reset drops the save list
+        lines.append("save " + " ".join(vectors))   # reset drops the save list
         for n, b in zip(PIN_SOURCES, bits(run.code)):
             lines.append("alter V%s dc = %s" % (n[:-1], "$&vddv" if b else "0"))
         lines.append("dc temp " + dc_args(SIM_GRID))
-        lines.append("wrdata %s.txt %s" % (run.name, " ".join(VECTORS)))
+        lines.append("wrdata %s.txt %s" % (run.name, " ".join(vectors)))
     lines += ['echo "%s"' % END_MARK, ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -15,6 +15,7 @@ def nominal(env):
     slopes = {c: m.slope_ppm(sw.temps, sw.vref) for c, sw in by_code.items()}
     tcs = {c: m.box_tc_ppm(sw.temps, sw.vref) for c, sw in by_code.items()}
     tc, code = m.best_tc(tcs)
+    residual, residual_code = m.residual_tc({c: (sw.temps, sw.vref) for c, sw in by_code.items()})
     step_min, step_max = m.step_range_ppm(slopes)
     (env.workdir / "slopes.txt").write_text(
         "# code slope_ppm box_tc_ppm (%s)\n" % env.corner
@@ -25,6 +26,8 @@ def nominal(env):
         ("reversals", m.reversals(slopes)),
         ("best_tc_ppm", tc),
         ("best_code", code),
+        ("residual_tc_ppm", residual),
+        ("residual_code", residual_code),
         ("step_min_ppm", step_min),
         ("step_max_ppm", step_max),
         ("slope0_ppm", slopes[0]),

@@ -56,6 +56,14 @@ C {lab_pin.sym} 860 30 0 1 {name=l29 lab=G25}
 C {lab_pin.sym} 860 0 0 1 {name=l30 lab=VDD}
 T {MPGO: 1:1 copy of Iref into the gate chain, no cascode: G25 sits 2.68 V up at ss, -40 C,
 and a cascode on PC left it 0.3 V short of regulation until VDD reached 3.0 V (failures.md 43)} 800 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MPCT l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 1 {name=l80 lab=VDD}
+C {lab_pin.sym} 1020 0 0 0 {name=l81 lab=PB}
+C {lab_pin.sym} 1060 30 0 1 {name=l82 lab=G25}
+C {lab_pin.sym} 1060 0 0 1 {name=l83 lab=VDD}
+T {MPCT: curvature term, a PB copy at W/L 1/12 of the unit (80 nA at 27 C, tt) into the gate chain.
+The core current rises faster than Iref and bends upward, so the triode's overdrive grows
+most at the ends and takes V25's T^1.5 bow out (DV-5, bench curvature). No cascode, as MPGO} 1000 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=RG w=0.5e-6 l=1100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 370 0 0 {name=l35 lab=G25}
 C {lab_pin.sym} 840 430 0 0 {name=l36 lab=GD}
@@ -69,19 +77,19 @@ C {lab_pin.sym} 860 600 0 1 {name=l40 lab=VSS}
 T {MD: diode on X (same source and body as MT, so the body effect cancels);
 W/L 1 at 1.6 uA adds an overdrive rising with T (about 16 % of MT's, a design estimate),
 which takes V25's rise from T^1.65 to T^1.47 and matches Vthn's bow (DR-15)} 800 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 400 0 0 {name=MT1 l=6.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 400 0 0 {name=MT1 l=7.7u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 370 0 1 {name=l41 lab=VREFC}
 C {lab_pin.sym} 1220 400 0 0 {name=l42 lab=G25}
 C {lab_pin.sym} 1260 430 0 1 {name=l43 lab=T1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 400 0 0 {name=MT2 l=6.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 400 0 0 {name=MT2 l=7.7u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 1 {name=l55 lab=T1}
 C {lab_pin.sym} 1420 400 0 0 {name=l56 lab=G25}
 C {lab_pin.sym} 1460 430 0 1 {name=l57 lab=X}
 C {lab_pin.sym} 1460 400 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1260 400 0 1 {name=l44 lab=VSS}
-T {MT: triode: V25 = 0.18 V at 27 C, code 16, rising +0.85 mV/K (bench dv25)
-to cancel Vthn's fall; L=13u sets that size (V25 ~ L / (beta Vgt)),
-as two 6.5 um segments MT1, MT2 with tied gates (model range)} 1200 450 0 0 0.2 0.2 {}
+T {MT: triode, V25 ~ L / (beta Vgt) rising to cancel Vthn's fall (bench dv25); L 15.4 um as two
+7.7 um segments MT1, MT2 with tied gates (model range). 13 um before MPCT: MPCT's current takes
+about 200 ppm/C of V25's rise, and the longer triode puts the zero-slope code back near 14 (tt)} 1200 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1640 0 0 0 {name=CX model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1640 -30 0 0 {name=l45 lab=X}
 C {lab_pin.sym} 1640 30 0 0 {name=l46 lab=VSS}

@@ -122,6 +122,77 @@ def test_best_tc_is_the_least_in_either_order():
         m.best_tc({})
 
 
+def test_second_order_of_a_tilted_bow():
+    """0.5 uV/K^2 about 42.5 C plus a tilt gives 0.5e-6 V/K^2, in either order of the points and on
+    an uneven grid; a falling bow keeps its sign."""
+    v = [0.75 + 0.5e-6 * (t - 42.5) ** 2 + 80e-6 * t for t in m.GRID_5C]
+    assert m.second_order(m.GRID_5C, v) == pytest.approx(0.5e-6, rel=1e-6)
+    assert m.second_order(list(reversed(m.GRID_5C)), list(reversed(v))) == pytest.approx(0.5e-6, rel=1e-6)
+    temps = [-40, -10, 0, 27, 85, 125]
+    w = [0.75 - 0.3e-6 * (t - 10) ** 2 for t in temps]
+    assert m.second_order(temps, w) == pytest.approx(-0.3e-6, rel=1e-6)
+    assert m.second_order(m.GRID_5C, line(50)) == pytest.approx(0, abs=1e-15)
+
+
+@pytest.mark.parametrize("how", ["nan", "short", "two_points", "one_temperature"])
+def test_second_order_refuses_garbled_points(how):
+    temps, v = list(m.GRID_5C), line(20)
+    if how == "nan":
+        v[3] = float("nan")
+    elif how == "short":
+        v = v[:-1]
+    elif how == "two_points":
+        temps, v = temps[:2], v[:2]
+    else:
+        temps = [27.0] * len(v)
+    with pytest.raises(m.MeasureError):
+        m.second_order(temps, v)
+
+
+def bowed_codes(codes, centre=10.3, bow=1e-6, step=20e-6):
+    """VREF = 1 + bow (T - 42.5)^2 + (code - centre) step (T - 42.5), for each code."""
+    return {c: (m.GRID_5C, [1 + bow * (t - 42.5) ** 2 + (c - centre) * step * (t - 42.5) for t in m.GRID_5C])
+            for c in codes}
+
+
+def test_residual_tc_is_the_bow_at_the_exact_setting():
+    """The tilt vanishes at 10.3, between codes 10 and 11: what is left is the bow's box TC, in
+    either order of the codes."""
+    sweeps = bowed_codes(range(8, 14))
+    bow_only = [1 + 1e-6 * (t - 42.5) ** 2 for t in m.GRID_5C]
+    expected = m.box_tc_ppm(m.GRID_5C, bow_only)
+    assert expected == pytest.approx(41.2, abs=0.1)
+    tc, code = m.residual_tc(sweeps)
+    assert tc == pytest.approx(expected, rel=1e-6)
+    assert code == pytest.approx(10.3, abs=1e-9)
+    tc_back, code_back = m.residual_tc(dict(reversed(list(sweeps.items()))))
+    assert (tc_back, code_back) == pytest.approx((tc, code))
+    assert tc < min(m.box_tc_ppm(*sweeps[c]) for c in sweeps)
+
+
+def test_residual_tc_follows_the_tilt():
+    """A setting at 12.75 with the opposite step sign is found as well."""
+    tc, code = m.residual_tc(bowed_codes(range(10, 16), centre=12.75, step=-15e-6))
+    assert code == pytest.approx(12.75, abs=1e-9)
+
+
+@pytest.mark.parametrize("how", ["gap", "one_code", "nan", "other_grid", "bad_code"])
+def test_residual_tc_refuses_garbled_sweeps(how):
+    sweeps = bowed_codes(range(8, 14))
+    if how == "gap":
+        del sweeps[10]
+    elif how == "one_code":
+        sweeps = {9: sweeps[9]}
+    elif how == "nan":
+        sweeps[11] = (m.GRID_5C, sweeps[11][1][:5] + [float("nan")] + sweeps[11][1][6:])
+    elif how == "other_grid":
+        sweeps[12] = (m.GRID_15C, sweeps[12][1][:len(m.GRID_15C)])
+    else:
+        sweeps = {31: sweeps[8], 32: sweeps[9]}
+    with pytest.raises(m.MeasureError):
+        m.residual_tc(sweeps)
+
+
 def test_sample_codes_clamp():
     """The procedure's code +-2 is clamped to 0..31."""
     assert m.sample_codes(13) == [11, 12, 13, 14, 15]
