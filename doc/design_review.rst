@@ -399,13 +399,16 @@ Changes to the plan, with their reasons
   estimate and was not reproduced.
 - **vsum**: MF is two 1.5/8 um segments like M1A; CDF is 1.35 pF with RZ in series (R3).
 - **core layout**: layout/core.py draws the core from its netlist (build/netlist/core.spice) with
-  the kit's PCells, one device or stack a PCell, in rows with horizontal Metal2 tracks and
-  vertical Metal3 spines by coordinates. The trim's MA, MB and the A and B units are cut into
-  two-finger pieces and laid out as one common-centroid array (each kind's pieces spread evenly,
-  the second half the first turned round), dummies at every row's ends, a well or substrate tie
-  at most every 36 um, and a substrate ring. The extractor's ratio devices and mirrors sit side by
-  side in one orientation between dummies; they are single-finger devices, so they are not
-  interdigitated.
+  the kit's PCells in 23 rows of one length, every other row turned over so that two rows share
+  each Metal2 channel, and vertical Metal3 spines on the right. The first row holds three
+  common-centroid arrays between dummies: the extractor's L 4 um units (d 1SAF2TAFFAT2FAS1 d, MF
+  beside M1A), M1VTH and MSEN in finger pairs (ABBA four times) and the PMOS mirrors (d RBCCBR d,
+  MPCB in the middle); then the loose devices. The trim's MA, MB and the A and B units are cut
+  into two-finger pieces, one finger of each series segment, in a point-symmetric array of 22
+  rows of 17 pieces (each kind spread evenly through the lower half, the upper half its turned
+  image, the bit 0 units and the odd MB piece round the centre). Narrow units are centred on
+  their array's wide ones, a well or substrate tie stands at most every 36 um, and a substrate
+  ring closes the core.
 - **extraction**: the benches simulate Magic's extraction of the core with parallel fingers
   merged (layout/merge_fingers.py, failures.md 26).
 - **model**: the Python model (model/) is fitted from three block runs at each corner: the bias
@@ -413,7 +416,7 @@ Changes to the plan, with their reasons
   gate-chain diode), vsum with the ready gate on the bias block's nets, and buf alone on the
   model's VREFC. Its own rows are model_reversals,
   model_proc_tc, model_tests and the stretch row model_yield30.
-- **area**: the drawn core is 0.126 mm2, four times the plan's 0.03 mm2, mostly the trim array
+- **area**: the drawn core is 0.047 mm2, 1.6 times the plan's 0.03 mm2, mostly the trim array
   (MA and MB of 236 and 262 unit widths and the 31 A and 31 B units, every device 16 um long, with
   dummies and the HV spacing). The other blocks are not drawn;
   doc/datasheet.md gives their estimate.

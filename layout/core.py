@@ -12,20 +12,29 @@ OUT = Path(os.environ.get("CORE_GDS", ROOT / "build" / "layout" / "core.gds"))
 PORTS = "VDD VSS PB PC N2 VTHN SEN IREF I25 DF X T4 T3 T2 T1 T0".split()
 
 # LAYERS
-ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+ACTIV, GATPOLY, CONT, PSD, NWELL, NBULAY, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (32, 0), (44, 0)
 M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
 TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 
 # GEOMETRY, um
-DEVICE_GAP = 1.0        # active to active in a row; keeps pSD and strip stubs apart
-TRACK_W = 0.30          # M2 track: via1 0.19 with 0.05 end cover
-TRACK_PITCH = 0.62
-SPINE_W = 0.30
-SPINE_PITCH = 0.80
-SECTION_GAP = 0.80      # between the gate tracks and the source/drain tracks of one channel
-ROW_MARGIN = 0.70       # active edge to the nearest track centre
-TAP_EVERY = 36.0        # longest run of devices between two ties: its middle lies 18 um from one (LU.b 20 um)
+GAP = 0.42              # MOS to MOS of one kind; pSD is filled across it between PMOS
+TAP_GAP = 0.60          # either side of a tie
+RES_GAP = 1.00          # either side of a resistor
+KIND_GAP = 2.50         # NMOS part to PMOS part of one row: ptap to well, nBuLay to N+
+WELL_GAP = 2.20         # NMOS active to PMOS active across a channel
+TRACK_W = 0.20
+TRACK_PITCH = 0.42
+SPINE_W = 0.20
+SPINE_PITCH = 0.42
+EDGE = 0.30             # active edge or gate bar to the nearest track centre
+STUB_CLEAR = 0.45       # stubs closer than this from the two sides of a channel need ordered tracks
+M2_SPACE = 0.22
+M2_MIN_LENGTH = 0.75    # Mn.d at the track width
+BAR = 0.48              # active edge to the far edge of the gate bar
+TAP_EVERY = 36.0        # longest run between two ties: its middle lies 18 um from one (LU.a, LU.b 20 um)
+RING_W = 0.8
+GRID = 0.01             # item origins; the kit's drawing grid is 5 nm
 
 
 def fail(message):
@@ -104,9 +113,9 @@ class Core:
             fail("the kit's PCell library SG13_dev is not loaded (set KLAYOUT_PATH)")
         self.pcells = {}
 
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layout.layer(*layer)).insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)),
-                                                                  um(max(x1, x2)), um(max(y1, y2))))
+    def box(self, layer, x1, y1, x2, y2, trans=None):
+        shape = pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+        self.top.shapes(self.layout.layer(*layer)).insert(trans * shape if trans else shape)
 
     def label(self, layer, net, x, y):
         self.box(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
@@ -121,8 +130,8 @@ class Core:
             self.pcells[key] = cell
         return self.pcells[key]
 
-    def place(self, cell, x, y):
-        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(um(x), um(y)))))
+    def place(self, cell, trans):
+        self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
 
     def via1(self, x, y):
         self.box(V1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -130,39 +139,48 @@ class Core:
 
     def via2(self, x, y):
         self.box(V2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box(M2, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        self.box(M3, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
 class Mos:
-    """One PCell: ng fingers of w/ng by l; strips[k] is the net on source/drain strip k (ng + 1 of them)."""
+    """One PCell: ng fingers of finger_w by l; strips[k] is the net on source/drain strip k (ng + 1 of them).
+    In row coordinates: x along the row, v from the strip edge into the row (the gate bar at the far side)."""
 
-    def __init__(self, kind, finger_w, l, strips, gate, name):
+    def __init__(self, kind, finger_w, l, strips, gate, name, dummy=False):
         self.kind, self.finger_w, self.l, self.strips, self.gate, self.name = kind, finger_w, l, strips, gate, name
+        self.dummy = dummy
         self.ng = len(strips) - 1
         self.pitch = l + 0.38
         self.width = self.ng * self.pitch + 0.30
+        self.lift = 0.0         # fingers raised off the strip edge, to centre a narrow unit on its array
 
     def strip_x(self, k):
         return self.x + 0.15 + k * self.pitch
 
-    def draw(self, core, x, y):
-        self.x, self.y = x, y
-        cell = core.pcell("nmosHV" if self.kind == "n" else "pmosHV", w=f"{self.finger_w * self.ng:.3f}u",
-                          l=f"{self.l:.3f}u", ng=str(self.ng))
-        core.place(cell, x, y)
-
-        # gate bar above the fingers, one contact a finger
-        top = y + self.finger_w
-        core.box(GATPOLY, x + 0.34, top + 0.18, x + 0.34 + (self.ng - 1) * self.pitch + self.l, top + 0.48)
-        for k in range(self.ng):
-            cx = x + 0.34 + k * self.pitch + self.l / 2
-            core.box(CONT, cx - 0.08, top + 0.25, cx + 0.08, top + 0.41)
-        core.box(M1, x + 0.34 + self.l / 2 - 0.13, top + 0.21,
-                 x + 0.34 + (self.ng - 1) * self.pitch + self.l / 2 + 0.13, top + 0.45)
-
     def gate_x(self):
         return self.x + 0.34 + (self.ng // 2) * self.pitch + self.l / 2
+
+    @property
+    def stub_v(self):
+        return self.lift + 0.1
+
+    def draw(self, core, trans):
+        x, fw = self.x, self.finger_w
+        trans = trans * pya.Trans(0, um(self.lift))
+        cell = core.pcell("nmosHV" if self.kind == "n" else "pmosHV", w=f"{fw * self.ng:.3f}u",
+                          l=f"{self.l:.3f}u", ng=str(self.ng))
+        core.place(cell, trans * pya.Trans(um(x), 0))
+
+        # gate bar beyond the fingers, one contact a finger
+        last = x + 0.34 + (self.ng - 1) * self.pitch
+        core.box(GATPOLY, x + 0.34, fw + 0.18, last + self.l, fw + 0.48, trans)
+        for k in range(self.ng):
+            cx = x + 0.34 + k * self.pitch + self.l / 2
+            core.box(CONT, cx - 0.08, fw + 0.25, cx + 0.08, fw + 0.41, trans)
+        left = x + 0.07 if self.dummy else x + 0.34 + self.l / 2 - 0.13
+        core.box(M1, left, fw + 0.21, last + self.l / 2 + 0.13, fw + 0.45, trans)
+        if self.dummy:
+            # gate tied to the first strip on Metal1: a dummy needs no gate track
+            core.box(M1, x + 0.07, fw - 0.2, x + 0.23, fw + 0.45, trans)
 
 
 class Res:
@@ -172,161 +190,293 @@ class Res:
         if device["bends"]:
             fail(f"{device['name']}: a bent resistor is not drawn")
         self.model, self.w, self.l, self.name = device["model"], device["w"], device["l"], device["name"]
-        self.strips, self.gate = [device["a"], device["b"]], None
+        self.strips, self.gate, self.dummy = [device["a"], device["b"]], None, False
         self.kind, self.width, self.finger_w, self.ng = "r", self.l + 1.22, 0.9, 1
-        self.stub_top = 0.45
+        self.stub_v, self.lift = 0.45, 0.0
 
     def strip_x(self, k):
         return self.x + (0.33 if k == 0 else self.l + 0.89)
 
-    def draw(self, core, x, y):
-        self.x, self.y = x, y
+    def draw(self, core, trans):
         cell = core.pcell(self.model, w=f"{self.w:.3f}u", l=f"{self.l:.3f}u", b="0")
-        core.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(3, False, um(x + 0.61), um(y + 0.7))))
+        core.place(cell, trans * pya.Trans(3, False, um(self.x + 0.61), um(0.7)))
 
 
 class Tap:
-    """Substrate tie (ptap1) in an NMOS row, well tie (ntap1) in a PMOS row."""
+    """Substrate tie (ptap1) among NMOS, well tie (ntap1) among PMOS."""
 
     def __init__(self, kind, height, net):
-        self.kind, self.height, self.strips, self.gate, self.name = kind, height, [net], None, f"tap_{net}"
+        self.kind, self.strips, self.gate, self.name, self.dummy = kind, [net], None, f"tap_{net}", False
         self.width = 1.0
         self.finger_w = max(height, 1.0)     # an ntap1 under 1 um breaks NBL.a
-        self.stub_top = self.finger_w / 2    # the PCell's Metal1 starts higher on a taller tie
+        self.stub_v = self.finger_w / 2      # the PCell's Metal1 starts higher on a taller tie
+        self.lift = 0.0
 
     def strip_x(self, k):
         return self.x + 0.5
 
-    def draw(self, core, x, y):
-        self.x, self.y = x, y
+    def draw(self, core, trans):
         cell = core.pcell("ptap1" if self.kind == "n" else "ntap1", w="1u", l=f"{self.finger_w:.3f}u")
-        core.place(cell, x, y)
+        core.place(cell, trans * pya.Trans(um(self.x), 0))
 
+
+def well(item):
+    return "p" if item.kind == "p" else "n"
+
+
+def rail(kind):
+    return "VDD" if kind == "p" else "VSS"
+
+
+def dummy(kind, finger_w, l, ng=1):
+    return Mos(kind, finger_w, l, [rail(kind)] * (ng + 1), rail(kind), "dummy", dummy=True)
+
+
+def tie(kind, height):
+    return Tap(kind, min(height, 2.0), rail(kind))
+
+
+def gap(a, b):
+    if well(a) != well(b):
+        return KIND_GAP
+    if isinstance(a, Tap) or isinstance(b, Tap):
+        return TAP_GAP
+    if isinstance(a, Res) or isinstance(b, Res):
+        return RES_GAP
+    return GAP
+
+
+# ROWS
 
 class Row:
-    def __init__(self, kind, items):
-        self.kind, self.items = kind, items
-        self.height = max(item.finger_w for item in items)
+    """Items along x; flip turns the row over, so its strips face up and its gates down."""
+
+    def __init__(self, items, flip=False):
+        self.items, self.flip = items, flip
+        self.height = max(item.lift + item.finger_w for item in items)
+
+    def natural(self):
+        return sum(i.width for i in self.items) + sum(gap(a, b) for a, b in zip(self.items, self.items[1:]))
+
+    def place_x(self, length):
+        """Items from x = 0, the slack shared out evenly between them so the row ends at length."""
+        spare = length - self.natural()
+        if spare < -1e-6:
+            fail(f"a row of {self.natural():.2f} um does not fit in {length:.2f} um")
+        share = spare / max(len(self.items) - 1, 1)
+        x = 0.0
+        for a, b in zip(self.items, self.items[1:] + [None]):
+            a.x = round(x / GRID) * GRID
+            if b is not None:
+                x += a.width + gap(a, b) + share
+
+    def side(self, which):
+        """'strip' or 'gate' as 'low' or 'high'."""
+        return ("high" if which == "strip" else "low") if self.flip else ("low" if which == "strip" else "high")
+
+    def reach(self):
+        return self.height + BAR
 
 
-def add_taps(kind, items, net):
-    """A tie at each end of the row, and between items wherever the run would pass TAP_EVERY um."""
+def with_taps(items, kind, every=TAP_EVERY):
+    """A tie at each end and wherever a run of devices would pass every um; the ties mirror about the
+    middle, so an array keeps its symmetry."""
     height = max(i.finger_w for i in items)
-    out, run = [Tap(kind, min(height, 2.0), net)], 0.0
+    widths = [i.width + GAP for i in items]
+    n, half = len(items), len(items) // 2
+
+    # cut k puts a tie before item k; the left half greedily, the right half its mirror
+    cuts, run = set(), 0.0
+    for k in range(half):
+        if run and run + widths[k] > every:
+            cuts.add(k)
+            run = 0.0
+        run += widths[k]
+    if 2 * run + sum(widths[half:n - half]) > every:
+        cuts |= {half, n - half}
+    cuts |= {n - k for k in cuts}
+    out = [tie(kind, height)]
+    for k, item in enumerate(items):
+        if k in cuts:
+            out.append(tie(kind, height))
+        out.append(item)
+    return out + [tie(kind, height)]
+
+
+def packed(items, kind, every=TAP_EVERY):
+    """Loose devices with a tie at each end and between them wherever a run would pass every um."""
+    height = max(i.finger_w for i in items)
+    out, run = [tie(kind, height)], 0.0
     for item in items:
-        if run and run + item.width > TAP_EVERY:
-            out.append(Tap(kind, min(height, 2.0), net))
+        if run and run + item.width > every:
+            out.append(tie(kind, height))
             run = 0.0
         out.append(item)
-        run += item.width + DEVICE_GAP
-    out.append(Tap(kind, min(height, 2.0), net))
-    return out
+        run += item.width + GAP
+    return out + [tie(kind, height)]
 
 
-def build(core, rows, ports):
-    # x placement, each row centred on the widest
+# ROUTING
+
+def channel_tracks(pins, spined):
+    """Tracks for one channel: pins[net] = (x of stubs from below, x of stubs from above).
+    Left-edge packing with the vertical order that stubs from the two sides impose; a net caught in a
+    cycle of that order gets one track for each side (both reach its spine)."""
+    parts = {net: ["both"] for net in pins}
+    while True:
+        units = [(net, part) for net in pins for part in parts[net]]
+
+        def xs(unit, side):
+            net, part = unit
+            return pins[net][side] if part in ("both", ("lo", "hi")[side]) else []
+
+        below = {u: set() for u in units}
+        for u in units:
+            for w in units:
+                if u[0] != w[0] and any(abs(a - b) < STUB_CLEAR for a in xs(u, 0) for b in xs(w, 1)):
+                    below[w].add(u)
+
+        def span(unit):
+            points = xs(unit, 0) + xs(unit, 1)
+            start, stop = min(points) - 0.15, max(points) + 0.15
+            return start, (float("inf") if unit[0] in spined else max(stop, start + M2_MIN_LENGTH))
+
+        track, placed, todo = 0, {}, set(units)
+        while todo:
+            ready = sorted((u for u in todo if below[u] <= set(placed)), key=lambda u: (span(u)[0], u))
+            if not ready:
+                break
+            end = -float("inf")
+            for u in ready:
+                start, stop = span(u)
+                if start >= end + M2_SPACE:
+                    placed[u] = track
+                    end = stop
+            todo -= set(placed)
+            track += 1
+        if not todo:
+            return placed
+        stuck = [u for u in todo if u[1] == "both" and xs(u, 0) and xs(u, 1)]
+        if not stuck:
+            fail("a channel's vertical order has a cycle that splitting cannot break")
+        net = max(stuck, key=lambda u: (len(below[u] & todo), u[0]))[0]
+        parts[net] = ["lo", "hi"]
+
+
+def build(core, rows, ports, length, mirrored=None):
+    """mirrored = (first, last) rows of a point-symmetric array: channels facing each other across its
+    middle are made equally tall, so its rows lie symmetric in y as well."""
     for row in rows:
-        row.length = sum(item.width for item in row.items) + DEVICE_GAP * (len(row.items) - 1)
-    widest = max(row.length for row in rows)
-    for row in rows:
-        x = round((widest - row.length) / 2, 2)
-        row.x1 = x
-        for item in row.items:
-            item.x0 = x
-            x += item.width + DEVICE_GAP
-        row.x2 = x - DEVICE_GAP
+        row.place_x(length)
 
-    # channel c lies below row c; row r's strips go down to channel r, its gates up to channel r + 1
-    channels = [{"gate": [], "strip": []} for _ in range(len(rows) + 1)]
-    for r, row in enumerate(rows):
-        for item in row.items:
-            for net in item.strips:
-                if sum(net in i.strips or net == i.gate for rw in rows for i in rw.items) == 1 \
-                        and item.strips.count(net) == 1 and net not in ports:
-                    continue
-                if net not in channels[r]["strip"]:
-                    channels[r]["strip"].append(net)
-            if item.gate and item.gate not in channels[r + 1]["gate"]:
-                channels[r + 1]["gate"].append(item.gate)
-
-    # y placement, bottom up
-    y = 0.0
-    track_y = []
-    for c, channel in enumerate(channels):
-        ys = {}
-        for net in channel["gate"]:
-            y += TRACK_PITCH
-            ys[("gate", net)] = y
-        if channel["gate"] and channel["strip"]:
-            y += SECTION_GAP
-        for net in channel["strip"]:
-            y += TRACK_PITCH
-            ys[("strip", net)] = y
-        track_y.append(ys)
-        if c < len(rows):
-            y += ROW_MARGIN
-            rows[c].y = y
-            y += rows[c].height + 0.48 + ROW_MARGIN - 0.3
-    top_y = y + TRACK_PITCH
-
-    # devices
-    for row in rows:
-        for item in row.items:
-            item.draw(core, item.x0, row.y)
-
-    # stubs: strips down, gates up; a net on one strip only needs no wire
+    # pins: row r's low side goes to channel r, its high side to channel r + 1
     count = defaultdict(int)
     for row in rows:
         for item in row.items:
             for net in item.strips + [item.gate]:
                 count[net] += 1
-    wires = defaultdict(list)      # (channel, section, net) -> x of connections
+    pins = [defaultdict(lambda: ([], [])) for _ in range(len(rows) + 1)]
+    stubs = []          # (channel, net, side, x, row, v)
     for r, row in enumerate(rows):
         for item in row.items:
             for k, net in enumerate(item.strips):
                 if count[net] == 1 and net not in ports:
-                    x = item.strip_x(k)        # an unwired strip on a narrow finger is under M1's least area
-                    core.box(M1, x - 0.08, row.y - 0.1, x + 0.08, row.y + item.finger_w)
                     continue
-                x, ty = item.strip_x(k), track_y[r][("strip", net)]
-                core.box(M1, x - 0.08, ty, x + 0.08, row.y + getattr(item, "stub_top", 0.1))
-                core.via1(x, ty)
-                wires[(r, "strip", net)].append(x)
-            if item.gate:
-                x, ty = item.gate_x(), track_y[r + 1][("gate", item.gate)]
-                core.box(M1, x - 0.08, row.y + item.finger_w + 0.3, x + 0.08, ty)
-                core.via1(x, ty)
-                wires[(r + 1, "gate", item.gate)].append(x)
+                c = r if row.side("strip") == "low" else r + 1
+                side = 1 if c == r else 0
+                stubs.append((c, net, side, item.strip_x(k), row, item.stub_v))
+            if item.gate and not item.dummy:
+                c = r if row.side("gate") == "low" else r + 1
+                side = 1 if c == r else 0
+                stubs.append((c, item.gate, side, item.gate_x(), row, item.lift + item.finger_w + 0.3))
+    for c, net, side, x, _, _ in stubs:
+        pins[c][net][side].append(x)
 
-    # spines for nets in more than one channel, and for every port
-    width = widest
-    channels_of = defaultdict(list)
-    for (c, section, net) in wires:
-        channels_of[net].append((c, section))
-    spine_x, k = {}, 0
-    for net in sorted(channels_of, key=lambda n: (n not in ports, n)):
-        if len(channels_of[net]) > 1 or net in ports:
-            spine_x[net] = width + 1.5 + k * SPINE_PITCH
-            k += 1
+    # spines for nets in more than one channel, for split nets, and for every port
+    channels_of = defaultdict(set)
+    for c, channel in enumerate(pins):
+        for net in channel:
+            channels_of[net].add(c)
+    spined = {net for net, cs in channels_of.items() if len(cs) > 1 or net in ports}
+    while True:
+        tracks = [channel_tracks(channel, spined) for channel in pins]
+        split = {net for placed in tracks for (net, part) in placed if part != "both"}
+        if split <= spined:
+            break
+        spined |= split
+
+    # y placement, bottom up: a channel's height is set by its tracks and the wells either side
+    counts = [max(placed.values()) + 1 if placed else 0 for placed in tracks]
+    if mirrored:
+        first, last = mirrored
+        for c in range(first + 1, last + 1):
+            counts[c] = max(counts[c], counts[first + last + 1 - c])
+    track_y, y = [], 0.0
+    for c, placed in enumerate(tracks):
+        n = counts[c]
+        below, above = (rows[c - 1] if c else None), (rows[c] if c < len(rows) else None)
+        low_edge = y
+        height = EDGE * 2 + TRACK_PITCH * (n - 1) if n else (EDGE * 2 if below and above else 0.0)
+        if below and above:
+            offset_low = 0.0 if below.flip else BAR
+            offset_high = BAR if above.flip else 0.0
+            kinds_low = {well(i) for i in below.items}
+            kinds_high = {well(i) for i in above.items}
+            if kinds_low | kinds_high == {"n", "p"}:
+                height = max(height, WELL_GAP - offset_low - offset_high)
+        track_y.append({unit: low_edge + EDGE + TRACK_PITCH * t for unit, t in placed.items()})
+        y = low_edge + height
+        if above:
+            above.base = y + (above.reach() if above.flip else 0.0)
+            y += above.reach()
+            above.trans = pya.Trans(0, above.flip, 0, um(above.base))
+    top_y = y
+
+    # devices
+    for row in rows:
+        for item in row.items:
+            item.draw(core, row.trans)
+            if not isinstance(item, Tap) and not item.dummy:
+                for k, net in enumerate(item.strips):
+                    if count[net] == 1 and net not in ports:
+                        # an unwired strip on a narrow finger is under M1's least area
+                        x, v = item.strip_x(k), item.lift
+                        core.box(M1, x - 0.08, v - 0.1, x + 0.08, v + item.finger_w, row.trans)
+
+    # stubs and their vias
+    wires = defaultdict(list)       # (channel, net, part) -> x of its stubs
+    for c, net, side, x, row, v in stubs:
+        placed = tracks[c]
+        part = "both" if (net, "both") in placed else ("lo", "hi")[side]
+        ty = track_y[c][(net, part)]
+        ystub = row.base + (-v if row.flip else v)
+        core.box(M1, x - 0.08, ty, x + 0.08, ystub)
+        core.via1(x, ty)
+        wires[(c, net, part)].append(x)
+
+    # spines, right of the rows
+    spine_x = {}
+    for k, net in enumerate(sorted(spined, key=lambda n: (n not in ports, n))):
+        spine_x[net] = length + 1.2 + k * SPINE_PITCH
 
     # tracks, vias to the spines
-    for (c, section, net), xs in wires.items():
-        ty = track_y[c][(section, net)]
-        x1, x2 = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.45)
+    spine_ys = defaultdict(list)
+    for (c, net, part), xs in wires.items():
+        ty = track_y[c][(net, part)]
+        x1, x2 = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) - 0.15 + M2_MIN_LENGTH)
         if net in spine_x:
             x2 = spine_x[net] + 0.15
             core.via2(spine_x[net], ty)
+            spine_ys[net].append(ty)
         core.box(M2, x1, ty - TRACK_W / 2, x2, ty + TRACK_W / 2)
     for net, x in spine_x.items():
-        ys = [track_y[c][(s, net)] for c, s in channels_of[net]]
-        core.box(M3, x - SPINE_W / 2, min(ys) - 0.15, x + SPINE_W / 2, max(max(ys) + 0.15, min(ys) + 0.45))
+        ys = spine_ys[net]
+        low, high = min(ys) - 0.15, max(max(ys) + 0.15, min(ys) - 0.15 + M2_MIN_LENGTH)
+        core.box(M3, x - SPINE_W / 2, low, x + SPINE_W / 2, high)
         if net in ports:
             core.label(M3, net, x, min(ys))
 
-    # wells, thick oxide
-    for row in rows:
-        if row.kind == "p":
-            core.box(NWELL, row.x1 - 0.62, row.y - 0.62, row.x2 + 0.62, row.y + row.height + 0.62)
+    wells(core, rows)
     right = max(spine_x.values()) + 1.0
     core.box(TGO, -1.0, -0.5, right, top_y)
 
@@ -334,15 +484,55 @@ def build(core, rows, ports):
     x1, y1, x2, y2 = -2.5, -2.0, right + 1.5, top_y + 1.5
     ring(core, x1, y1, x2, y2)
     xs, yr = spine_x["VSS"], y1 + RING_W / 2
-    low = min(track_y[c][(s, "VSS")] for c, s in channels_of["VSS"])
-    core.box(M3, xs - SPINE_W / 2, yr - 0.15, xs + SPINE_W / 2, low)
+    core.box(M3, xs - SPINE_W / 2, yr - 0.15, xs + SPINE_W / 2, min(spine_ys["VSS"]))
     core.via2(xs, yr)
-    core.box(M2, xs - 0.15, yr - 0.15, xs + 0.75, yr + 0.15)
+    core.box(M2, xs - 0.15, yr - TRACK_W / 2, xs + 0.75, yr + TRACK_W / 2)
     core.via1(xs + 0.6, yr)
     return x2 - x1, y2 - y1
 
 
-RING_W = 0.8
+def wells(core, rows):
+    """NWell over each run of PMOS and well ties, joined across a channel to the run facing it; pSD
+    across the gaps between PMOS; nBuLay joined between well ties facing each other closer than NBL.b."""
+    runs = []
+    for row in rows:
+        items = row.items
+        k = 0
+        while k < len(items):
+            if well(items[k]) != "p":
+                k += 1
+                continue
+            j = k
+            while j + 1 < len(items) and well(items[j + 1]) == "p":
+                j += 1
+            height = max(i.lift + i.finger_w for i in items[k:j + 1])
+            x1, x2 = items[k].x - 0.62, items[j].x + items[j].width + 0.62
+            core.box(NWELL, x1, -0.62, x2, height + 0.62, row.trans)
+            runs.append((row, x1, x2, height))
+            for a, b in zip(items[k:j], items[k + 1:j + 1]):
+                if isinstance(a, Mos) and isinstance(b, Mos):
+                    low = max(a.lift, b.lift) - 0.4
+                    high = min(a.lift + a.finger_w, b.lift + b.finger_w) + 0.4
+                    core.box(PSD, a.x + a.width - 0.3, low, b.x + 0.3, high, row.trans)
+            k = j + 1
+
+    def far(row, height):
+        return row.base + (0 if row.flip else height)
+
+    def near(row, height):
+        return row.base - (height if row.flip else 0)
+
+    for lower, upper in zip(rows, rows[1:]):
+        for row_a, a1, a2, ha in runs:
+            for row_b, b1, b2, hb in runs:
+                if row_a is lower and row_b is upper and min(a2, b2) > max(a1, b1):
+                    core.box(NWELL, max(a1, b1), far(lower, ha), min(a2, b2), near(upper, hb))
+        for a in lower.items:
+            for b in upper.items:
+                if isinstance(a, Tap) and isinstance(b, Tap) and a.kind == b.kind == "p" and abs(a.x - b.x) < 1e-3:
+                    y1, y2 = far(lower, a.finger_w), near(upper, b.finger_w)
+                    if y2 - y1 < 1.5 + 0.48:
+                        core.box(NBULAY, a.x - 0.24, y1, a.x + 1.24, y2)
 
 
 def ring(core, x1, y1, x2, y2):
@@ -366,79 +556,132 @@ def ring(core, x1, y1, x2, y2):
     core.box(PSD, x2 - RING_W - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
 
 
-def dummy(kind, finger_w, l, ng=1):
-    rail = "VDD" if kind == "p" else "VSS"
-    return Mos(kind, finger_w, l, [rail] * (ng + 1), rail, "dummy")
+# LOOSE DEVICES
+
+def loose(device):
+    if device["kind"] == "r":
+        return Res(device)
+    d, ng = device, device["ng"]
+    strips = [d["s"] if k % 2 == 0 else d["d"] for k in range(ng + 1)]
+    return Mos(d["kind"], d["w"] / ng, d["l"], strips, d["g"], d["name"])
 
 
-# CORE
+# ARRAYS
 
-def stacks(devices, ports):
-    """Series chains: segments with one gate and one size, joined at nets nothing else touches."""
-    touches = defaultdict(list)
-    for d in devices:
-        for end in ("d", "s"):
-            touches[d[end]].append(d["name"])
-        touches[d["g"]].append(d["name"] + ":g")
-    by_name = {d["name"]: d for d in devices}
+class Devices:
+    def __init__(self, devices):
+        self.left = dict(devices)
 
-    def joined(net):
-        names = touches[net]
-        if net in ports or len(names) != 2 or any(n.endswith(":g") for n in names):
-            return None
-        a, b = (by_name[n] for n in names)
-        same = all(a[key] == b[key] for key in ("kind", "g", "w", "l", "ng", "b"))
-        return (a, b) if same and a is not b else None
-
-    chains, done = [], set()
-    for d in devices:
-        if d["name"] in done:
-            continue
-        chain, ends = [d], [d["s"], d["d"]]
-        while True:
-            grown = False
-            for side in (0, 1):
-                pair = joined(ends[side])
-                if pair:
-                    nxt = pair[1] if pair[0] in chain else pair[0]
-                    if nxt in chain:
-                        continue
-                    far = nxt["d"] if nxt["s"] == ends[side] else nxt["s"]
-                    if side == 0:
-                        chain.insert(0, nxt)
-                        ends = [far] + [ends[0]] + ends[1:]
-                    else:
-                        chain.append(nxt)
-                        ends = ends + [far]
-                    grown = True
-            if not grown:
-                break
-        done.update(c["name"] for c in chain)
-        chains.append((chain, ends))
-    return chains
+    def take(self, name):
+        if name not in self.left:
+            fail(f"{name} is not in the netlist (or is drawn twice)")
+        return self.left.pop(name)
 
 
-def mos_of(chain, ends):
-    first = chain[0]
-    ng = first["ng"]
-    if len(chain) == 1:
-        strips = [ends[0] if k % 2 == 0 else ends[1] for k in range(ng + 1)]
-    elif ng == 1:
-        strips = ends                                   # n0 m1 ... nk: one finger a segment
-    elif len(chain) == 2:
-        a, m, b = ends
-        strips = [[a, m, b, m][k % 4] for k in range(2 * ng + 1)]
-    else:
-        fail(f"{first['name']}: a chain of {len(chain)} segments of {ng} fingers is not drawn")
-    return Mos(first["kind"], first["w"] / ng, first["l"], strips, first["g"], "+".join(c["name"] for c in chain))
+def centred(items):
+    """Every item of an array lifted so that its fingers' middle lies on the array's middle line."""
+    top = max(i.finger_w for i in items)
+    for item in items:
+        item.lift = round((top - item.finger_w) / 2 / GRID) * GRID
+    return items
 
 
-def pieces(item, fingers):
-    """An item as consecutive pieces of so many fingers (their strips keep their nets)."""
-    if item.ng % fingers:
-        fail(f"{item.name}: {item.ng} fingers do not split into pieces of {fingers}")
-    return [Mos(item.kind, item.finger_w, item.l, item.strips[j:j + fingers + 1], item.gate, f"{item.name}#{j}")
-            for j in range(0, item.ng, fingers)]
+def unit_array(devices, pattern, units, kind):
+    """Single-finger units in the order of pattern, a letter a device; each device's units, in series
+    order, fill its letters from the left. Units right of the middle are drawn mirrored."""
+    queues = {letter: [devices.take(n) for n in names] for letter, names in units.items()}
+    items = []
+    for k, letter in enumerate(pattern):
+        d = queues[letter].pop(0)
+        strips = [d["d"], d["s"]] if k < len(pattern) / 2 else [d["s"], d["d"]]
+        items.append(Mos(kind, d["w"] / d["ng"], d["l"], strips, d["g"], d["name"]))
+    if any(queues.values()):
+        fail(f"array {pattern}: units left over")
+    ends = items[0]
+    return centred([dummy(kind, ends.finger_w, ends.l)] + items + [dummy(kind, ends.finger_w, ends.l)])
+
+
+def finger_array(devices, pattern, names, kind):
+    """Fingers of devices with one gate, in the order of pattern (a letter a finger); a run of one
+    device's fingers is one PCell, sources outside, drains shared inside."""
+    found = {letter: devices.take(name) for letter, name in names.items()}
+    for letter, d in found.items():
+        if pattern.count(letter) != d["ng"]:
+            fail(f"array {pattern}: {d['name']} has {d['ng']} fingers")
+    runs = [m.group(0) for m in re.finditer(r"(.)\1*", pattern)]
+    items = []
+    for run in runs:
+        d = found[run[0]]
+        if len(run) % 2:
+            fail(f"array {pattern}: a run of {len(run)} fingers has no source at both ends")
+        strips = [d["s"] if k % 2 == 0 else d["d"] for k in range(len(run) + 1)]
+        items.append(Mos(kind, d["w"] / d["ng"], d["l"], strips, d["g"], d["name"]))
+    first = items[0]
+    return [dummy(kind, first.finger_w, first.l)] + items + [dummy(kind, first.finger_w, first.l)]
+
+
+# The extractor's NMOS, units of L 4 um, one row between dummies of the end units' size:
+#   d 1 S A F 2 T A F F A T 2 F A S 1 d
+# 1 M1B, 2 M2B, S MS1, T MS2 (W 4 um); A M1A, F MF (W 1.5 um), MF beside M1A.
+EXTRACTOR = "1SAF2TAFFAT2FAS1"
+EXTRACTOR_UNITS = {"1": ["xvtx/xm1b_1", "xvtx/xm1b_2"], "2": ["xvtx/xm2b_1", "xvtx/xm2b_2"],
+                   "S": ["xvtx/xms1_1", "xvtx/xms1_2"], "T": ["xvtx/xms2_1", "xvtx/xms2_2"],
+                   "A": [f"xvtx/xm1a_{k}" for k in range(1, 5)], "F": [f"xvtx/xmf_{k}" for k in range(1, 5)]}
+
+# M1VTH (V) and its sense copy MSEN (S), fingers in pairs, ABBA four times, a dummy finger each end:
+#   d VV SS SS VV VV SS SS VV VV SS SS VV VV SS SS VV d
+THRESHOLD = "VVSSSSVVVVSSSSVVVVSSSSVVVVSSSSVV"
+THRESHOLD_DEVICES = {"V": "xvtx/xm1vth", "S": "xvtx/xmsen"}
+
+# The PMOS mirrors, W 4 um L 2 um units, with the cascode bias diodes in the middle:
+#   d R B C C B R d
+# R MPR, B MPB, C MPCB (W 1 um L 3 um).
+MIRROR = "RBCCBR"
+MIRROR_UNITS = {"R": ["xvtx/xmpr_1", "xvtx/xmpr_2"], "B": ["xvtx/xmpb_1", "xvtx/xmpb_2"],
+                "C": ["xvtx/xmpcb_1", "xvtx/xmpcb_2"]}
+
+# Loose devices of the first row, in order; any other device follows those of its kind
+LOOSE_N = ["xvtx/xmcv", "xvtx/xrsv", "xvtx/xrss"] + [f"xtrim/xin{k}" for k in range(5)]
+LOOSE_P = ["xvtx/xmprc", "xvtx/xmpbc", "xtrim/xmac", "xtrim/xmbc", "xtrim/xmdc"] + \
+    [f"xtrim/x{name}{k}" for k in range(5) for name in ("ip", "sa", "sda", "sb", "sdb")]
+
+
+# TRIM ARRAY
+#
+# Every slot holds a piece of two L 8 um fingers, one of each series segment ([VDD, mid, drain]): MA and
+# MB one finger each side, W 1 um; the units W 0.5 um, an A unit three pieces side by side, a B unit one.
+# The array is point-symmetric: the piece in row i, slot j has its partner, of the same device and drawn
+# turned round, in row N-1-i, slot S-1-j. The lower half holds one of each pair, the kinds spread evenly
+# through it. What has no partner (one MB piece, the single A and B units of bit 0) sits in the six
+# slots round the centre, with one dummy piece. Rows are turned over in turn, and the channels facing
+# each other across the middle are equally tall, so the symmetry holds in y too.
+TRIM_ROWS, TRIM_SLOTS = 22, 17        # 22 x 17 = 368 paired pieces and the six round the centre
+TRIM_FINGER = 1.0                     # MA's and MB's; the units' 0.5 um fingers are centred on them
+
+def trim_pieces(devices):
+    """Pieces of MA, MB and every unit, grouped into blocks (an A unit's three stay together)."""
+    def pieces(s0, s1, name):
+        a, b = devices.take(s0), devices.take(s1)
+        if a["d"] != b["s"] or a["ng"] != b["ng"] or a["w"] != b["w"] or a["g"] != b["g"]:
+            fail(f"{s0} and {s1} are not one series pair")
+        fw = a["w"] / a["ng"]
+        return [Mos("p", fw, a["l"], [a["s"], a["d"], b["d"]], a["g"], name) for _ in range(a["ng"])]
+
+    kinds = {"A": [[p] for p in pieces("xtrim/xmas0", "xtrim/xmas1", "xtrim/xmas")],
+             "B": [[p] for p in pieces("xtrim/xmbs0", "xtrim/xmbs1", "xtrim/xmbs")]}
+    for side in ("a", "b"):
+        for bit in range(5):
+            names = sorted({m.group(1) for n in devices.left
+                            if (m := re.fullmatch(rf"(xtrim/xmu{side}{bit}_\d+)s[01]", n))},
+                           key=lambda n: int(n.rsplit("_", 1)[1]))
+            if len(names) != 2 ** bit:
+                fail(f"trim bit {bit}: {len(names)} {side.upper()} units, not {2 ** bit}")
+            kinds[f"U{side.upper()}{bit}"] = [pieces(n + "s0", n + "s1", n) for n in names]
+    return kinds
+
+
+def turned(piece):
+    return Mos(piece.kind, piece.finger_w, piece.l, list(reversed(piece.strips)), piece.gate, piece.name)
 
 
 def spread(groups):
@@ -447,139 +690,112 @@ def spread(groups):
     return [item for _, _, item in sorted(keyed, key=lambda k: k[:2])]
 
 
-def mirrored(first, rest):
-    """first + rest arranged so that the sequence reads the same kinds backwards (common centroid)."""
-    pools = defaultdict(list)
-    for kind, block in rest:
-        pools[kind].append(block)
-    back = [(kind, pools[kind].pop(0)) for kind, _ in reversed(first)]
-    left = [(kind, block) for kind in pools for block in pools[kind]]
-    return back, left
+def trim_array(kinds, rows, slots):
+    if rows % 2 or slots % 2 == 0:
+        fail("the trim array needs an even number of rows and an odd number of slots")
+    centre_row, centre = rows // 2 - 1, slots // 2
+    reserved = {(centre_row, centre + d) for d in (-1, 0, 1)}
+
+    # one of each pair to the lower half, spread; the odd ones out to the centre
+    halves, odd = [], {}
+    for kind, blocks in kinds.items():
+        halves.append(blocks[:len(blocks) // 2])
+        if len(blocks) % 2:
+            odd[kind] = blocks[-1]
+    sequence = spread(halves)
+    grid = [[None] * slots for _ in range(rows)]
+    pending = list(sequence)
+    for r in range(rows // 2):
+        s = 0
+        while s < slots:
+            if (r, s) in reserved:
+                s += 1
+                continue
+            room = 0
+            while s + room < slots and (r, s + room) not in reserved:
+                room += 1
+            fit = next((b for b in pending if len(b) <= room), None)
+            if fit is None:
+                fail(f"trim array: row {r} slot {s} left empty")
+            pending.remove(fit)
+            for k, piece in enumerate(fit):
+                grid[r][s + k] = piece
+            s += len(fit)
+    if pending:
+        fail(f"trim array: {len(pending)} blocks did not fit in {rows} rows of {slots}")
+
+    # partners, point-symmetric
+    partners = {kind: blocks[len(blocks) // 2:2 * (len(blocks) // 2)] for kind, blocks in kinds.items()}
+    kind_of = {id(p): kind for kind, blocks in kinds.items() for b in blocks[:len(blocks) // 2] for p in b}
+    placed = set()
+    for r in range(rows // 2):
+        for s in range(slots):
+            piece = grid[r][s]
+            if piece is None or id(piece) in placed:
+                continue
+            block = next(b for b in kinds[kind_of[id(piece)]] if piece in b)
+            mate = partners[kind_of[id(piece)]].pop(0)
+            for k, p in enumerate(block):
+                placed.add(id(p))
+                grid[rows - 1 - r][slots - 1 - (s + k)] = turned(mate[k])
+
+    # the centre: the bit 0 A unit below (its last piece turned, which brings its segments' centroids
+    # within a third of a finger pitch), then MB, the bit 0 B unit and a dummy above
+    if sorted(odd) != ["B", "UA0", "UB0"] or len(odd["UA0"]) != 3:
+        fail(f"trim array: unpaired {sorted(odd)}, not one MB piece and the bit 0 units")
+    for d, piece in zip((-1, 0, 1), odd["UA0"][:2] + [turned(odd["UA0"][2])]):
+        grid[centre_row][centre + d] = piece
+    mb = odd["B"][0]
+    for d, piece in zip((-1, 0, 1), (turned(mb), turned(odd["UB0"][0]),
+                                      dummy("p", mb.finger_w, mb.l, 2))):
+        grid[centre_row + 1][centre + d] = piece
+    if any(p is None for row in grid for p in row):
+        fail("trim array: empty slots")
+    return grid
 
 
-def trim_rows(items, per_row):
-    """MA, MB and the A and B units of the trim as two-finger pieces in one common-centroid array."""
-    def named(pattern):
-        return [i for i in items if re.fullmatch(pattern, i.name.split("+")[0])]
-
-    side_a, side_b = named(r"xtrim/xmas0"), named(r"xtrim/xmbs0")
-    if len(side_a) != 1 or len(side_b) != 1:
-        fail("the trim's sides MA and MB were not found as two-segment stacks")
-    blocks = {"A": [("A", [p]) for p in pieces(side_a[0], 2)], "B": [("B", [p]) for p in pieces(side_b[0], 2)]}
-    for k in range(5):
-        for unit_kind in ("A", "B"):
-            units = named(rf"xtrim/xmu{unit_kind.lower()}{k}_\d+s0")
-            blocks[f"U{unit_kind}{k}"] = [(f"U{unit_kind}{k}", pieces(u, 2)) for u in units]
-
-    # half of every kind on the left, the odd one out in the middle, the other half mirrored
-    first, rest, middle = [], [], []
-    groups = []
-    for kind, group in blocks.items():
-        half = len(group) // 2
-        groups.append(group[:half])
-        rest += group[half:2 * half]
-        middle += group[2 * half:]
-    first = spread(groups)
-    back, left = mirrored(first, rest)
-    if left:
-        fail(f"trim array: {len(left)} blocks left over after mirroring")
-
-    # rows of whole blocks, the right half the left half turned round
-    rows, row = [], []
-    for kind, block in first:
-        if row and sum(len(b) for _, b in row) + len(block) > per_row:
-            rows.append(row)
-            row = []
-        row.append((kind, block))
-    if row:
-        rows.append(row)
-    turned, k = [], 0
-    for r in reversed(rows):
-        turned.append(back[k:k + len(r)])
-        k += len(r)
-    left_rows = [[p for _, b in r for p in b] for r in rows]
-    right_rows = [[turn(p) for _, b in r for p in reversed(b)] for r in turned]
-    return left_rows + [[p for _, b in middle for p in b]] + right_rows
-
-
-def turn(item):
-    """The same piece drawn mirrored: its strips in the other order."""
-    item.strips = list(reversed(item.strips))
-    return item
-
-
-def array_row(pieces_, dummy_like):
-    ends = [dummy(p.kind, p.finger_w, p.l, p.ng) for p in (dummy_like, dummy_like)]
-    return add_taps("p", [ends[0]] + pieces_ + [ends[1]], "VDD")
-
-
-def fold(items, width):
-    """Items in order, as rows no wider than width."""
-    rows, row, used = [], [], 0.0
+def trim_row(pieces):
+    """Pieces between one-finger dummies, every finger centred on MA's and MB's, with well ties."""
+    left, right = pieces[0], pieces[-1]
+    items = [dummy("p", left.finger_w, left.l)] + pieces + [dummy("p", right.finger_w, right.l)]
     for item in items:
-        if row and used + item.width > width:
-            rows.append(row)
-            row, used = [], 0.0
-        row.append(item)
-        used += item.width + DEVICE_GAP
-    return rows + ([row] if row else [])
+        item.lift = round((TRIM_FINGER - item.finger_w) / 2 / GRID) * GRID
+    return with_taps(items, "p")
 
 
-ARRAY = re.compile(r"xtrim/xm(as|bs|ua|ub)\d")
-
-# Rows below the trim array, bottom up: (kind, device names, dummies at the ends). The extractor's
-# ratio devices and its current mirrors sit side by side in one orientation between dummies;
-# whatever no row names is folded into rows of its kind after these.
-PLAN = [
-    ("n", ["xvtx/xms2", "xvtx/xm1b", "xvtx/xm2b", "xvtx/xm1a1", "xvtx/xms1"], True),
-    ("n", ["xvtx/xrsv", "xvtx/xm1vth", "xvtx/xmcv", "xvtx/xmca", "xvtx/xmsen", "xvtx/xrss"], False),
-    ("p", ["xvtx/xmpcb", "xvtx/xmpr", "xvtx/xmpb"], True),
-    ("p", ["xvtx/xmprc", "xvtx/xmpbc", "xtrim/xmac", "xtrim/xmbc", "xtrim/xmdc"], False),
-]
-
-
-def take(items, name):
-    """The item whose first device is name, removed from items (None when absent)."""
-    for i, item in enumerate(items):
-        if item.name.split("+")[0] == name:
-            return items.pop(i)
-    return None
-ARRAY_PIECES_PER_ROW = 14
-
+# CORE
 
 def main():
     if not NETLIST.is_file():
         fail(f"no netlist at {NETLIST}; run make netlist")
-    devices = {d["name"]: d for d in flatten(*read_netlist(NETLIST))}
-    names = list(devices)
-    mos = [devices[n] for n in names if devices[n]["kind"] in "np"]
-    items = [mos_of(*chain) for chain in stacks(mos, PORTS)]
-    items += [Res(devices[n]) for n in names if devices[n]["kind"] == "r"]
+    devices = Devices((d["name"], d) for d in flatten(*read_netlist(NETLIST)))
 
-    array = [i for i in items if ARRAY.match(i.name)]
-    others = [i for i in items if not ARRAY.match(i.name)]
-    rows = []
-    for kind, patterns, ends in PLAN:
-        row = [take(others, p) for p in patterns]
-        row = [i for i in row if i is not None]
-        if not row:
-            continue
-        if ends:
-            row = [dummy(kind, row[0].finger_w, row[0].l)] + row + [dummy(kind, row[-1].finger_w, row[-1].l)]
-        rows.append(Row(kind, add_taps(kind, row, "VSS" if kind == "n" else "VDD")))
-    for kind, rail in (("n", "VSS"), ("p", "VDD")):
-        for row in fold([i for i in others if i.kind == kind or (kind == "n" and i.kind == "r")], 200):
-            rows.append(Row(kind, add_taps(kind, row, rail)))
-    if array:
-        for row in trim_rows(array, ARRAY_PIECES_PER_ROW):
-            rows.append(Row("p", array_row(row, row[0])))
+    # first row: the extractor's arrays and the loose NMOS, then the PMOS mirrors and the loose PMOS
+    extractor = unit_array(devices, EXTRACTOR, EXTRACTOR_UNITS, "n")
+    threshold = finger_array(devices, THRESHOLD, THRESHOLD_DEVICES, "n")
+    mirror = unit_array(devices, MIRROR, MIRROR_UNITS, "p")
+    kinds = trim_pieces(devices)
+    loose_n = [loose(devices.take(n)) for n in LOOSE_N]
+    loose_p = [loose(devices.take(n)) for n in LOOSE_P]
+    for name in list(devices.left):
+        item = loose(devices.take(name))
+        (loose_p if item.kind == "p" else loose_n).append(item)
+    first = with_taps(extractor, "n") + with_taps(threshold, "n")[1:] + packed(loose_n, "n")[1:]
+    first += with_taps(mirror, "p") + packed(loose_p, "p")[1:]
+    rows = [Row(first)]
 
+    # trim rows, turned over every other row so that two rows face each other across each channel
+    grid = trim_array(kinds, TRIM_ROWS, TRIM_SLOTS)
+    for r, pieces in enumerate(grid):
+        rows.append(Row(trim_row(pieces), flip=(r % 2 == 0)))
+
+    length = max(row.natural() for row in rows)
     core = Core()
     used = {net for row in rows for item in row.items for net in item.strips + [item.gate] if net}
-    build(core, rows, [p for p in PORTS if p in used])
+    width, height = build(core, rows, [p for p in PORTS if p in used], length, mirrored=(1, len(rows) - 1))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     core.layout.write(str(OUT))
-    print(f"core.py: wrote {OUT}, {len(rows)} rows")
+    print(f"core.py: wrote {OUT}, {len(rows)} rows of {length:.1f} um, {width:.1f} x {height:.1f} um")
 
 
 main()

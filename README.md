@@ -88,10 +88,10 @@ meet 30 ppm/C.
 
 The drawn core (`signoff run signoff/alcvtref_core.toml`): DRC clean with the kit's KLayout deck,
 LVS matching the core's schematic, extraction checked against Magic's capacitance, its own row
-vthn_slope (VTHN's slope, core alone, tt) at -896 uV/K, and the layout fault core_unit_miswired
+vthn_slope (VTHN's slope, core alone, tt) at -919 uV/K, and the layout fault core_unit_miswired
 caught by LVS. The own rule scripts (rules/lu_b.py, rules/metal_space.py) find no violation on it.
-The core measures 1.26e5 um2 (signoff's core.area_um2), most of it the trim array; doc/core_layout.png
-shows it.
+The core measures 4.68e4 um2 (signoff's core.area_um2, held under 60000 by a goal row) in 23 rows of
+one length, most of it the trim array; doc/core_layout.png shows it.
 
 Planted faults: trim_bit_swapped (caught by trim_monotonic, and as trim_bit_swapped_model by the
 model's model_reversals), startup_never_injects (startup_zero), model_sign and model_step (the

@@ -268,13 +268,13 @@ the mirrors must be made larger.
 
 | Part | Area | How it is known |
 |---|---|---|
-| core (vtx and trim) | 0.126 mm2 | drawn (layout/core.py), signoff's core.area_um2 |
-| startup, v25gen, vsum, buf, ready | about 0.053 mm2 | estimate, not drawn |
-| whole | about 0.18 mm2 | drawn core plus the estimate |
+| core (vtx and trim) | 0.047 mm2 | drawn (layout/core.py), signoff's core.area_um2 |
+| startup, v25gen, vsum, buf, ready | about 0.032 mm2 | estimate, not drawn |
+| whole | about 0.08 mm2 | drawn core plus the estimate |
 
 The estimate scales the other blocks' device areas from their netlists (1488 um2 of MOS gate,
 4630 um2 of poly resistor, 4934 um2 of MIM capacitor) by what the drawn core needed for its MOS
-(about 22 times its gate area, with the HV spacing, dummies and routing), by 3 for the resistors
+(about 8 times its gate area, with the HV spacing, dummies and routing), by 3 for the resistors
 and by 1.2 for the capacitors. The plan's budget was 0.03 mm2 for the core and 0.1 mm2 in all;
 most of the core is the trim array, whose 16 um long unit devices are sized for matching.
 

@@ -244,3 +244,13 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     2 pF from VDD to the buffer's bias PR, to PC, to PB or to IGP: no change (under 0.5 dB). 5 pF
     on VREFC: +3 dB; 20 pF: +12 dB. Kept: the start-up filter in front of the buffer (1.5 Mohm,
     2.5 pF with MT as the source), 29.6 to 38.1 dB at the five corners (signoff sim psrr).
+48. **DRC off grid once the core was packed into rows of one length.** Spreading a row's slack
+    evenly between its devices put their origins off the kit's 5 nm grid (7540 contacts, 2044
+    Metal1 shapes). Fix: device origins rounded to 10 nm.
+49. **The trim array's paired devices had centroids up to 0.2 um apart in y**, although every
+    piece had its partner in the point-mirrored slot. The rows were symmetric by index, not by
+    position: the channels between them held 10 to 14 tracks. Units of narrower fingers also sat
+    on the strip edge, so M1A and MF lay 1.25 um below the extractor's 4 um units. Fix: the
+    channels facing each other across the array's middle are made equally tall (2.5 um more
+    height), and narrow units are lifted onto their array's middle line; every paired device now
+    shares one centroid within 2 nm.
