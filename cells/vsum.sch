@@ -25,13 +25,14 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=PC}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=DF}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VDD}
 T {MPFC: cascode; DF goes to the replica follower MF, drawn in the core beside M1A} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MSH l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MSH l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=X}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=DF}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=VSS}
-T {MSH: flipped-follower shunt, sinks the network currents
-at X, so MF's current never changes with code or T} -40 650 0 0 0.2 0.2 {}
+T {MSH: flipped-follower shunt, sinks the network currents at X, so MF's current never changes
+with code or T. W/L 1/4 puts DF 0.6 to 0.9 V above X, MF's drain nearer M1A's: the bow of
+X - VTHN is under 0.4 mV (at 2/4 it was 0.55 to 1.2 mV; doc/attempts/x_vthn_4.md)} -40 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CDF model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 370 0 0 {name=l17 lab=DZ}
 C {lab_pin.sym} 300 430 0 0 {name=l18 lab=VSS}
@@ -56,12 +57,12 @@ C {lab_pin.sym} 860 30 0 1 {name=l29 lab=G25}
 C {lab_pin.sym} 860 0 0 1 {name=l30 lab=VDD}
 T {MPGO: 1:1 copy of Iref into the gate chain, no cascode: G25 sits 2.68 V up at ss, -40 C,
 and a cascode on PC left it 0.3 V short of regulation until VDD reached 3.0 V (failures.md 43)} 800 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MPCT l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MPCT l=5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l80 lab=VDD}
 C {lab_pin.sym} 1020 0 0 0 {name=l81 lab=PB}
 C {lab_pin.sym} 1060 30 0 1 {name=l82 lab=G25}
 C {lab_pin.sym} 1060 0 0 1 {name=l83 lab=VDD}
-T {MPCT: curvature term, a PB copy at W/L 1/12 of the unit (80 nA at 27 C, tt) into the gate chain.
+T {MPCT: curvature term, a PB copy at W/L 1/10 of the unit (about 0.1 uA at 27 C, tt) into the gate chain.
 The core current rises faster than Iref and bends upward, so the triode's overdrive grows
 most at the ends and takes V25's T^1.5 bow out (DV-5, bench curvature). No cascode, as MPGO} 1000 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=RG w=0.5e-6 l=1100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

@@ -91,7 +91,7 @@ def ac_deck(env, netlist_path, code, settled):
         "reset",
         "ac " + AC_SWEEP,
         "let icore_first = " + m.ICORE_PROBE,
-        "let vx1 = v(xdut.xi.xsum.df)",
+        "let vx1 = v(xdut.xi.df)",
         "alterparam vac=0",
         "alterparam iac=1",
         "reset",

@@ -65,7 +65,9 @@ let dx0_hot = dc1.dx0[0]
 let dx0_cold = dc1.dx0[length(dc1.dx0)-1]
 let dx31_hot = dx31[0]
 let dx31_cold = dx31[length(dx31)-1]
-print icore_ua dx_mid_mv dx0_hot dx0_cold dx31_hot dx31_cold
+* X - VTHN at 25 C, code 0 (swept down from 125 C in 5 C steps): its spread over mismatch samples
+let dx25_mv = dc1.dx0[20]
+print icore_ua dx_mid_mv dx0_hot dx0_cold dx31_hot dx31_cold dx25_mv
 
 * what the slope trim can't take out: the bow about the end-to-end line, and the change with code
 let n = length(dx31)

@@ -22,8 +22,10 @@ slope-trimmed by a static 5-bit code (pins T4..T0) and its output is buffered in
 - `v25gen` makes Iref = (|Vthp| + 2Vov − Vov3)/R in rppd, with its copies (IREF, IGP, PR).
 - `trim` scales Iref by r(x) = (236 + 3x)/(262 + x) into I25: each bit sends a group of A units to
   the output side and a group of B units to the diode side, or both to a dump node.
-- `vsum` copies VTHN to X (flipped replica follower) and adds V25 = I25·Rtri across a triode NMOS
-  whose overdrive (Iref through RG, diode MD on X) makes V25 rise with temperature.
+- `vsum` copies VTHN to X (flipped replica follower; its follower device MF is drawn in the core
+  beside M1A) and adds V25 = I25·Rtri across a triode NMOS whose overdrive (Iref through RG, diode
+  MD on X) makes V25 rise with temperature. A small copy of the core current (MPCT) joins Iref in
+  RG: it rises faster than Iref and bends upward, so it takes V25's T^1.5 bow out.
 - `buf` is a two-stage Miller follower biased from PR, behind a 1.5 Mohm, 2.5 pF input filter.
 - `ready` holds the buffer off (bias line at VDD, VREF and the filter at VSS) until a quarter-scale
   replica of vsum's gate chain into X carries 80 % of a saturated copy, plus a small share of the
