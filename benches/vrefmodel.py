@@ -137,7 +137,10 @@ def check_window(name, result, temps, corner):
 # IGP_TOL_V checks the copy against vsum's own diode in the sum block.
 
 BIAS_BODY = [
-    "xcore vdd_ic 0 pb pc n2 vthn sen irefc i25 0 0 t4 t3 t2 t1 t0 core",   # MF (DF, X) idle: it is in the sum block
+    # MF (DF, X) follows into 1 Mohm, about its own current; its copy in the sum block is the one
+    # that counts. Idle, with both ends on VSS, the operating point failed at one code (tt).
+    "xcore vdd_ic 0 pb pc n2 vthn sen irefc i25 vdd_ic xf t4 t3 t2 t1 t0 core",
+    "Rxf xf 0 1meg",
     "Viref irefc iref 0",
     "xsu vdd_ic 0 pb pc sen startup",
     "xv25 vdd_ic 0 pb pc iref igps pr v25gen",

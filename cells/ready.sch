@@ -21,6 +21,17 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=GR}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {MPGR: one 4 um finger of MPGO (a quarter), same length and current density,
 so it runs out of headroom where MPGO does} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 0 0 0 {name=MPCTR1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -30 0 1 {name=l190 lab=VDD}
+C {lab_pin.sym} -320 0 0 0 {name=l191 lab=PB}
+C {lab_pin.sym} -280 30 0 1 {name=l192 lab=CTR}
+C {lab_pin.sym} -280 0 0 1 {name=l193 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 150 0 0 {name=MPCTR2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 120 0 1 {name=l194 lab=CTR}
+C {lab_pin.sym} -320 150 0 0 {name=l195 lab=PB}
+C {lab_pin.sym} -280 180 0 1 {name=l196 lab=GR}
+C {lab_pin.sym} -280 150 0 1 {name=l197 lab=VDD}
+T {MPCTR1, MPCTR2: a quarter of vsum's curvature term MPCT (W/L 1/40), so the replica drops what RG does} -340 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RGR w=0.5e-6 l=4400e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l5 lab=GR}
 C {lab_pin.sym} 0 230 0 0 {name=l6 lab=GDR}
@@ -75,32 +86,35 @@ C {lab_pin.sym} 420 230 0 1 {name=l41 lab=CM}
 C {lab_pin.sym} 420 200 0 1 {name=l42 lab=VSS}
 T {MDMC: cascode from GR, about 1 V above CM: the comparison needs the sink's output
 resistance, which MDM's L of 8 um alone does not give} 360 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPGS l=4u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPGS l=4u w=3.05u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l44 lab=IGP}
 C {lab_pin.sym} 820 30 0 1 {name=l45 lab=RDYN}
 C {lab_pin.sym} 820 0 0 1 {name=l46 lab=VDD}
-T {MPGS: saturated copy, 0.8 of MPGR (W 3.2/4), always in saturation at RDYN;
+T {MPGS: saturated copy, 0.76 of MPGR (W 3.05/4), always in saturation at RDYN; at 0.8 the release
+at ss, -40 C came at 2.72 V once the replica carried MPCTR;
 no hysteresis: a steered share of it stopped the transient solver at the flip (failures.md 45)} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPL1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPL1 l=3.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l62 lab=PB}
 C {lab_pin.sym} 1220 30 0 1 {name=l63 lab=PL1}
 C {lab_pin.sym} 1220 0 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 100 0 0 {name=MPL2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 100 0 0 {name=MPL2 l=3.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l65 lab=PL1}
 C {lab_pin.sym} 1180 100 0 0 {name=l66 lab=PB}
 C {lab_pin.sym} 1220 130 0 1 {name=l67 lab=PL2}
 C {lab_pin.sym} 1220 100 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MPL3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MPL3 l=3.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l69 lab=PL2}
 C {lab_pin.sym} 1180 200 0 0 {name=l70 lab=PB}
 C {lab_pin.sym} 1220 230 0 1 {name=l71 lab=RDYN}
 C {lab_pin.sym} 1220 200 0 1 {name=l72 lab=VDD}
-T {MPL1-3: core-current share, W/L 1/60 of a core unit, about 0.01 uA at -40 C and 0.025 uA at 125 C
-(tt loop current) against a 0.33 to 0.42 uA replica: the threshold rises with temperature, where VREFC
-moves about four times more per mV of G25 (V25 larger, overdrive smaller). Twice this share put the
-threshold at 0.97 of the replica at ff, 125 C, and one mismatch sample of 20 at ff read VREF at 0 V in a DC sweep} 1160 300 0 0 0.2 0.2 {}
+T {MPL1-3: core-current share, W/L 1/23 of a core unit: 0.8 of MPCTR (1/50) and 1/42, the latter about
+0.017 uA at -40 C and 0.038 uA at 125 C (tt loop current) against a 0.46 uA (-40 C) to 0.38 uA (125 C) replica. It lifts the
+threshold with temperature, where VREFC moves about four times more per mV of G25 (V25 larger, overdrive
+smaller). Against MPGS at 0.76 the threshold at 125 C sits where 0.8 and 1/60 put it before MPCTR;
+0.8 with 1/30 put it at 0.97 of the replica at ff, 125 C, and one mismatch sample of 20 at ff read VREF
+at 0 V in a DC sweep} 1160 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=CRD model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1200 530 0 0 {name=l74 lab=RDYN}

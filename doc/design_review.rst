@@ -365,6 +365,82 @@ the last sizing. "signoff run" here is the run named at the end of the README.
      - notes rewritten
      - none needed
 
+Second version: the extractor common-centroid and curvature
+-----------------------------------------------------------
+
+DV-1 and DV-5 come from the review of the second-version plan. The DV-1 runs used a copy of the
+configuration with the core as schematic and the crossing corners added (signoff sim vthn and
+trimsweep), once on the tree before the change (751dfc6) and once on the unit schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VTHN slope before (uV/K)
+     - after (uV/K)
+     - best code before
+     - after
+   * - tt
+     - -895.7
+     - -919.1
+     - not run
+     - 14
+   * - ss
+     - -909.0
+     - -928.0
+     - 21
+     - 22
+   * - ss MOS, bcs passives
+     - -926.1
+     - -953.9
+     - 2
+     - 4
+   * - ff MOS, wcs passives
+     - -873.3
+     - -892.9
+     - 25
+     - 26
+
+The 4 um segments move VTHN by about +14 mV and its slope by -20 to -28 uV/K, one or two codes.
+That is the series cut, not the width (the 1/W flat-band term is unchanged), so the trim law's
+constants stay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, result
+   * - DV-1 unit fingers of 0.5 um move VTHN's slope past the trim
+     - the plan's 0.5 um units: the HV NMOS flat-band TC goes with 1/W (STVFBW), about -114 uV/K on
+       VTHN, 10 to 13 codes, the ss code past 31 (figures of the review, not run here)
+     - high
+     - every unit keeps its device's finger width (4 um for the stack and sinks, 1.5 um for M1A
+       and MF) and is cut along its length into 4 um segments; no width changed, so the trim law
+       stays
+     - vthn and trimsweep on the unit schematic at tt, ss and both passive crossings (table above);
+       alcvtref_core signoff run on the drawn units
+   * - DV-5 a resistor mix in Iref can't bend V25
+     - V25 ratios Iref out (d ln V25 / d ln Iref 0 to 0.08); the best rppd/rhigh mix bends Iref by
+       0.43 %, 64 uV at V25 against 3.9 mV needed (figures of the review)
+     - high
+     - the term is MPCT, a PB copy at W/L 1/10 of the unit into the gate chain beside MPGO: the
+       core current rises faster than Iref and bends upward, so the triode's overdrive grows most
+       at both ends. It also takes about 200 ppm/C of V25's rise, which the triode's length puts
+       back (MT 2 x 7.7 um, was 2 x 6.5 um); failures.md 50 and 51
+     - bench curvature (row curvature_term) and the rows residual_tc, residual_tc_all and the
+       stretch rows residual_tc_10, residual_tc_15 (signoff run); the crossings again
+       (doc/crossings.md)
+   * - x_vthn, attempt 4
+     - attempts 2 and 3 met the bow but lost 3 to 9 ppm/C of box TC, because the bow held part of
+       the curvature
+     - low
+     - MSH at W/L 1/4 (2/8 um) with MPCT at 1/10 instead of 1/12 (doc/attempts/x_vthn_4.md)
+     - rows x_vthn and x_vthn_code (signoff run)
+
 Changes to the plan, with their reasons
 ---------------------------------------
 

@@ -10,7 +10,7 @@ T1 = -40.0
 T2 = 125.0
 
 # TARGET CHORD SLOPE, ppm/C of the mean of the four readings
-TARGET_PPM = 18.23  # written by `make procedure` (model/set_target.py) from the typical model's target_ppm
+TARGET_PPM = 13.45  # written by `make procedure` (model/set_target.py) from the typical model's target_ppm
 
 
 class ProcedureError(Exception):

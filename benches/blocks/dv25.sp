@@ -19,6 +19,9 @@ Rt0 0 t0 10k
 .nodeset v(x1.xi.xbuf.x)=0.6 v(x1.xi.xbuf.d)=0.9
 .control
 set num_threads=1
+* a transient operating point of 100 us, as the bench scripts run it (failures.md 44): ngspice's
+* 10 us left the first point, 125 C, unsettled by 0.4 mV of X
+optran 1 1 1 0.2u 100u 0
 save v(x1.xi.vrefc) v(x1.xi.x) v(ityp) @n.x1.xi.xsum.xmpf.nsg13_hv_pmos[ids]
 dc temp 125 26 -1
 let v25 = v(x1.xi.vrefc) - v(x1.xi.x)

@@ -254,3 +254,20 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     channels facing each other across the array's middle are made equally tall (2.5 um more
     height), and narrow units are lifted onto their array's middle line; every paired device now
     shares one centroid within 2 nm.
+50. **A curvature term in the gate chain moved the trim's centre past code 31.** A PB copy of
+    47 nA into G25 (W/L 1/20 of the unit) cut the best-setting box TC at tt from 35 to 15 ppm/C,
+    but moved the slope at every code by about -165 ppm/C: the best setting went from code 14 to
+    29.8, and 0.12 uA put it past 31. A 3 Mohm rppd across the triode did the same (16 ppm/C at
+    code 28.9). Both bend V25 by letting part of it saturate, which also takes its slope. Fix:
+    the triode made longer (2 x 7.7 um, was 2 x 6.5 um), so V25 and the trim's steps grow back by
+    the part the term takes (trial decks at tt, codes 0 to 31 in steps of 4).
+51. **RG as the re-centring knob made the trim steps run away.** RG cut from 1100 to 900 um moved
+    the code-0 slope by +318 ppm/C and stretched the steps to 17 to 70 ppm/C a code, growing
+    with code; 800 um gave up to 1300 ppm/C a code. The triode is then near the edge of
+    saturation and V25 follows 1/(Vgt - V25/2). MT's length scales V25 without moving the
+    overdrive, so the steps stay even (12.4 to 13.6 ppm/C).
+52. **x_vthn read 0.43 to 0.71 mV on the extracted core, 0.29 to 0.41 mV in a trial deck of the
+    same circuit.** The plain decks xvthn.sp and dv25.sp take ngspice's own transient operating
+    point, 10 us, at their first point (125 C), and it left X 0.4 mV off its settled value there,
+    which the bow read as curvature. Fix: `optran 1 1 1 0.2u 100u 0` in both decks' control
+    sections, as the bench scripts run it (note 44).
