@@ -70,7 +70,11 @@ def block_deck(title, env, body, runs, vectors):
              '.include "%s"' % env.header,
              '.include "%s"' % env.netlist,
              "Vsup vsup 0 {vdd}",
-             "Rsup vsup vdd_ic 1"]
+             "Rsup vsup vdd_ic 1",
+             # 1 fF on every node for ngspice's transient operating point: the inner nodes of the
+             # extractor's series units have next to none, and it stopped there (failures.md 53).
+             # The blocks are run at DC alone.
+             ".options cshunt=1e-15"]
     lines += list(body)
     lines += [".control",
               "set num_threads=1",
@@ -138,7 +142,7 @@ def check_window(name, result, temps, corner):
 
 BIAS_BODY = [
     # MF (DF, X) follows into 1 Mohm, about its own current; its copy in the sum block is the one
-    # that counts. Idle, with both ends on VSS, the operating point failed at one code (tt).
+    # that counts
     "xcore vdd_ic 0 pb pc n2 vthn sen irefc i25 vdd_ic xf t4 t3 t2 t1 t0 core",
     "Rxf xf 0 1meg",
     "Viref irefc iref 0",

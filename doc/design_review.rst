@@ -46,8 +46,8 @@ Plan review
      - I25 returned through the follower moves X by 10..100 mV with code and T
      - medium
      - flipped replica follower in vsum, the follower's current fixed (failures.md 2)
-     - rows x_vthn and x_vthn_code (bench xvthn, recast below): bow 0.52 to 1.21 mV, out of reach;
-       change with code 0.41 to 0.71 mV, met (signoff run)
+     - rows x_vthn and x_vthn_code (bench xvthn, recast below): bow 0.29 to 0.41 mV, change with
+       code 0.09 to 0.11 mV, both met since attempt 4 (signoff sim xvthn, five corners)
    * - DR-5 no turnaround, 2Vthp stage not 2Vthp
      - shared-well stack: Vsg gains 0.28 V of body effect, 1.6 to 2.9 times the current
      - high
@@ -229,7 +229,8 @@ Review of the first cut
        startup, trim, v25gen, vsum, vtx), so their temperature behaviour is extrapolated
      - high
      - series stacks of equal segments with tied gates, more fingers for width; the layout draws
-       each stack as one multi-finger device whose inner strips are the stack's inner nodes
+       the trim's stacks as multi-finger devices whose inner strips are the stack's inner nodes, and
+       the extractor's units as single devices joined by routed nets
      - rules/device_range.py on every netlist the Makefile builds, in tests/test_device_range.py
        (pytest in CI): 0 devices outside the range
    * - x_vthn recast
@@ -241,9 +242,11 @@ Review of the first cut
      - the bow of X - VTHN is 1.0 to 1.8 mV (0.5 allowed) because MF's drain DF sits only 0.43 to
        0.56 V above X while M1A's drain is at VDD
      - low
-     - kept: a weaker MSH (1/8 or 2/8 um) meets the row but costs 2.9 to 8.9 ppm/C of box TC at
-       the best code, since the bow opposes VREF's residual curvature (failures.md 28)
-     - three attempts in doc/attempts/x_vthn_1.md to _3.md, named as the rows' out_of_reach
+     - first kept: a weaker MSH (1/8 or 2/8 um) met the row but cost 2.9 to 8.9 ppm/C of box TC at
+       the best code, since the bow opposes VREF's residual curvature (failures.md 28). With the
+       curvature term of the second version MSH is 2/8 um (attempt 4)
+     - doc/attempts/x_vthn_1.md to _4.md; rows x_vthn and x_vthn_code met, 0.29 to 0.41 and 0.09
+       to 0.11 mV (signoff sim xvthn, extracted core, five corners)
 
 Reviews of the changes
 ----------------------
@@ -350,8 +353,11 @@ the last sizing. "signoff run" here is the run named at the end of the README.
    * - G5 brown-out peak margin
      - fs, 125 C: VREF rises during the first microsecond of the dip, before the gate holds it
      - medium
-     - none yet (failures.md 46)
-     - row brownout_peak: 5.3 % at ff and 5.2 % at fs, 125 C (signoff run), in signoff/pending
+     - none at first (failures.md 46). Since the ready gate's threshold was set again for the
+       curvature term (MPCTR in the replica, MPGS at 0.76, share at W/L 1/23) the row is met; the
+       first-microsecond rise itself was not traced
+     - row brownout_peak: 5.3 % at ff and 5.2 % at fs, 125 C before; 2.2 to 3.8 % after (signoff
+       run, spec part of the clean-clone run of 867fb3a)
    * - G6 line at 125 C
      - without its cascode the gate chain's current follows VDD: about -2 mV/V on VREFC at 125 C
        (trial deck, 2.9 to 3.6 V, ff and tt), 1.3 mV over 3.0 to 3.6 V
@@ -444,7 +450,7 @@ constants stay.
 Changes to the plan, with their reasons
 ---------------------------------------
 
-- **vtx**: no port SU, because the start-up pulls PB and PC directly. M1A is two 1.5/8 um segments,
+- **vtx**: no port SU, because the start-up pulls PB and PC directly. M1A is four 1.5/4 um segments,
   1/5.33 of the stack's W/L, not 1/4, to hold the loop gain under 0.5 (failures.md 5, 16, 22). M1VTH
   (120/2 um, 16 fingers) has 36 kohm of rhigh source degeneration (RSV), which holds the loop gain
   and, by its falling resistance, keeps the loop current's rise with temperature (0.61 / 0.94 /
@@ -473,7 +479,11 @@ Changes to the plan, with their reasons
   ratio is 1 - (Vov3 - Vov2)/Vsg1, 0.86 to 0.92; the stack in a shared well (MS2's body at VDD)
   gives 1.25 to 1.34. The window 0.80 to 1.10 lies between the two. DR-5's 1.6 to 2.9 was a plan
   estimate and was not reproduced.
-- **vsum**: MF is two 1.5/8 um segments like M1A; CDF is 1.35 pF with RZ in series (R3).
+- **vsum**: MF is cut like M1A (four 1.5/4 um segments) and drawn in the core beside it, so the
+  core has the ports DF and X; CDF is 1.35 pF with RZ in series (R3).
+- **vsum** (curvature): MPCT, a PB copy at W/L 1/10, joins Iref in RG, and the triode is 2 x 7.7
+  um long; MSH is 2/8 um (DV-5, x_vthn attempt 4). The ready gate's replica carries a quarter of
+  MPCT (MPCTR), with MPGS at 0.76 of MPGR and the core-current share at W/L 1/23.
 - **core layout**: layout/core.py draws the core from its netlist (build/netlist/core.spice) with
   the kit's PCells in 23 rows of one length, every other row turned over so that two rows share
   each Metal2 channel, and vertical Metal3 spines on the right. The first row holds three

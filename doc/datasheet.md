@@ -9,7 +9,10 @@ output is buffered and drives 10 to 100 pF.
 - `v25gen` makes Iref from |Vthp| across an rppd resistor.
 - `trim` scales Iref into I25 = r(code) Iref with r(x) = (236 + 3x)/(262 + x), 0.901 to 1.123.
 - `vsum` copies VTHN to its node X and adds V25 = I25 Rtri across a triode NMOS. Rtri rises with
-  temperature as 1/mobility, so V25 rises (about +0.87 mV/K at tt) against VTHN's fall (-0.87 mV/K).
+  temperature as 1/mobility, so V25 rises (about +0.87 mV/K at tt) against VTHN's fall (-0.89 mV/K).
+  Its replica follower MF is drawn in the core beside M1A, the device it copies. A small copy of
+  the core current (MPCT) joins Iref in the triode's gate chain. That current rises faster than
+  Iref and bends upward, so it takes out most of V25's T^1.5 bow, which the slope trim can't.
 - `buf` is a two-stage Miller follower behind a 1.5 Mohm, 2.5 pF input filter; `startup` pulls PB and
   PC down while the extractor's sense copy carries no current, which takes it out of its
   zero-current state.

@@ -271,3 +271,11 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     point, 10 us, at their first point (125 C), and it left X 0.4 mV off its settled value there,
     which the bow read as curvature. Fix: `optran 1 1 1 0.2u 100u 0` in both decks' control
     sections, as the bench scripts run it (note 44).
+53. **The model's bias block lost its operating point at some corners and samples** once the
+    extractor was cut into series units (sf nominal; 7 to 10 of 20 mismatch samples at tt):
+    "Transient op failed, timestep too small, trouble with node vdd_ic", at a different code each
+    time. The old extractor, or the new one with M1A and MF put back as two 8 um segments, ran
+    every failing sample; 10 or 100 pF on the supply, nodesets of the bias lines, other optran
+    steps and source stepping first did not. The inner nodes of the 4 um units carry almost no
+    capacitance. Fix: `.options cshunt=1e-15` (1 fF from every node to ground) in the model's
+    block decks, which are DC only; the seven failing samples then ran every code.
