@@ -411,6 +411,13 @@ The 4 um segments move VTHN by about +14 mV and its slope by -20 to -28 uV/K, on
 That is the series cut, not the width (the 1/W flat-band term is unchanged), so the trim law's
 constants stay.
 
+X - VTHN at 25 C, code 0, over the 20 mismatch samples of bench xvthn at tt (``signoff sim xvthn
+--samples 20``): sigma 4.06 mV on 751dfc6 (MF in vsum as two 8 um segments) and 5.48 mV on the
+final tree (MF in the core's array as four 4 um segments, beside M1A). Simulation knows no
+gradient, so the common-centroid placement can't show here; the kit's Pelgrom terms give both
+cuts the same sigma. A 20-sample sigma is known to about 16 %, so the two figures are about two
+of those apart; the rise was not traced further.
+
 .. list-table::
    :header-rows: 1
    :widths: 12 30 8 28 22
@@ -437,9 +444,11 @@ constants stay.
        core current rises faster than Iref and bends upward, so the triode's overdrive grows most
        at both ends. It also takes about 200 ppm/C of V25's rise, which the triode's length puts
        back (MT 2 x 7.7 um, was 2 x 6.5 um); failures.md 50 and 51
-     - bench curvature (row curvature_term) and the rows residual_tc, residual_tc_all and the
-       stretch rows residual_tc_10, residual_tc_15 (signoff run); the crossings again
-       (doc/crossings.md)
+     - bench curvature, row curvature_term: -21.3 to -13.3 uV/K2 per uA of MPCT's current, which
+       is about 0.1 uA at 27 C; rows residual_tc 1.86 ppm/C at tt and residual_tc_all 1.86 to 7.43
+       ppm/C (goals 10 and 15 met); tc_trimmed 2.0 to 10.0 ppm/C against 24.2 to 43.6 before
+       (signoff run); the crossings again (doc/crossings.md): every block works, the ff-MOS, wcs
+       crossing's best setting lies past code 31, where 23.4 ppm/C is left
    * - x_vthn, attempt 4
      - attempts 2 and 3 met the bow but lost 3 to 9 ppm/C of box TC, because the bow held part of
        the curvature

@@ -39,68 +39,71 @@ logic fault) therefore have nothing to judge.
 
 The datasheet (doc/datasheet.md) has every figure with its plots, the production trim procedure,
 the trim yield, the error budget, noise and area. The figures below are from
-`signoff run signoff/alcvtref.toml` on the working tree that became 108ac77 (this machine, 2026-12-26; the circuits and benches as committed), with the core
-(vtx + trim) drawn by layout/core.py and simulated from its extraction (Magic's, parallel fingers
-merged), and the other five blocks as xschem schematics, as the specification places them. signoff prints such
-a row as "met on the schematic" because the bench also holds blocks without a layout. "tt" is
-3.3 V, 27 C. Rows marked "model" are the Python model's (model/, fitted from block runs at each
-corner); the rest are the circuit's.
+`signoff run signoff/alcvtref.toml` in the clean-clone CI run of 9d88572 (this machine,
+2026-12-26), with the core (vtx + trim) drawn by layout/core.py and simulated from its extraction
+(Magic's, parallel fingers merged), and the other five blocks as xschem schematics, as the
+specification places them. signoff prints such a row as "met on the schematic" because the bench
+also holds blocks without a layout. "tt" is 3.3 V, 27 C. Rows marked "model" are the Python
+model's (model/, fitted from block runs at each corner); the rest are the circuit's.
 
 | Row (limit) | Figure | Where | Status |
 |---|---|---|---|
-| tc_typ: box TC with the procedure's code (<= 60 ppm/C) | 31.5 ppm/C, code 13 | tt | met |
-| tc_trimmed (<= 60 ppm/C, every corner) | 24.2 to 43.6 ppm/C | all five corners | met |
-| tc_trimmed_30, stretch (<= 30 ppm/C) | 24.2 to 43.6 ppm/C | all five | met at fs only (stretch) |
-| trim_step (5..20 ppm/C per LSB) | 11.8 to 15.9 | all five | met |
+| tc_typ: box TC with the procedure's code (<= 60 ppm/C) | 2.1 ppm/C, code 17 | tt | met |
+| tc_trimmed (<= 60 ppm/C, every corner) | 2.0 to 10.0 ppm/C | all five corners | met |
+| tc_trimmed_30, stretch (<= 30 ppm/C) | 2.0 to 10.0 ppm/C | all five | met |
+| trim_step (5..20 ppm/C per LSB) | 10.7 to 12.8 | all five | met |
 | trim_monotonic (0 reversals) | 0 | all five | met |
-| trim_cover (<= 60 ppm/C, 20 samples a corner) | 16.5 to 48.6 ppm/C (worst sf, sample 6) | 100 samples | met |
-| line_reg (<= 6 mV) | 0.47 to 0.51 mV | all five, 27 C, code 16 | met |
-| psrr (>= 20 dB at 100 kHz) | 29.6 to 38.1 dB | all five | met |
-| phase_margin (>= 50 deg, 10..100 pF) | 66.3 to 84.9 deg | all five | met |
+| trim_cover (<= 60 ppm/C, 20 samples a corner) | 1.0 to 12.5 ppm/C (worst sf, sample 19) | 100 samples | met |
+| line_reg (<= 6 mV) | 0.52 to 0.62 mV | all five, 27 C, code 16 | met |
+| psrr (>= 20 dB at 100 kHz) | 41.6 to 49.1 dB | all five | met |
+| phase_margin (>= 50 deg, 10..100 pF) | 66.4 to 84.9 deg | all five | met |
 | startup_10us, startup_1ms, startup_zero (<= 1 %) | 0 to 0.17 % | all five, -40 and 125 C | met |
-| idd (<= 50 uA) | 29.8 uA | tt | met |
+| idd (<= 50 uA) | 31.3 uA | tt | met |
 | model_fit (<= 1 mV), model against circuit | 0.12 mV | tt | met |
 | model_reversals (0), model | 0 | all five | met |
-| model_proc_tc (<= 60 ppm/C), model | 29.5 to 35.6 ppm/C | 20 samples, tt | met |
-| model_yield30, stretch (>= 0.9), model | 0.05 | 20 samples, tt | missed (stretch) |
-| vref_overshoot (<= 5 %, goal 2), own | 0 % on 10 us ramps, 1.3 to 3.3 % on 1 ms | all five, -40 and 125 C | met (goal missed at 3 of 20) |
-| ready_vdd (1.7 to 2.7 V), own | 1.87 to 2.62 V | all five, -40 and 125 C, 1 ms ramp | met |
+| model_proc_tc (<= 60 ppm/C), model | 1.4 to 9.2 ppm/C | 20 samples, tt | met |
+| model_yield30, stretch (>= 0.9), model | 1.0 | 20 samples, tt | met |
+| vref_overshoot (<= 5 %, goal 2), own | 0 % on 10 us ramps, up to 3.1 % on 1 ms | all five, -40 and 125 C | met (goal missed at 8 of 20) |
+| ready_vdd (1.7 to 2.7 V), own | 2.12 to 2.69 V | all five, -40 and 125 C, 1 ms ramp | met |
 | release_edges, brownout_edges (exactly 1), own | 1 | all five, -40 and 125 C | met |
 | vref_held (<= 100 mV), own | 0.10 mV | all five, -40 and 125 C | met |
-| brownout_peak (<= 5 %), own | 1.9 to 5.3 % | all five, -40 and 125 C | missed at ff and fs, 125 C (pending) |
-| brownout_settle (<= 1 %), own | 0.05 % or less | all five, -40 and 125 C | met |
-| psrr_margin (>= 26 dB, goal 30), own | 29.6 to 38.1 dB | all five | met (goal missed at ff) |
-| idd_budget (<= 35 uA), own | 29.8 uA | tt | met |
+| brownout_peak (<= 5 %), own | 2.2 to 3.8 % | all five, -40 and 125 C | met |
+| brownout_settle (<= 1 %), own | 0.04 % or less | all five, -40 and 125 C | met |
+| psrr_margin (>= 26 dB, goal 30), own | 41.6 to 49.1 dB | all five | met |
+| idd_budget (<= 35 uA), own | 31.3 uA | tt | met |
+| curvature_term (<= -2 uV/K2 per uA), own | -21.3 to -13.3 | all five, code 16 | met |
+| residual_tc (<= 12 ppm/C, goal 10), own | 1.9 ppm/C | tt | met |
+| residual_tc_all (<= 22 ppm/C, goal 15), own | 1.9 to 7.4 ppm/C | all five | met |
 | model_tests (0 failed) | 0 | | met |
 
-Own rows of the design review (doc/design_review.rst), same run: v25_slope 815 to 930 uV/K;
-vtx_loop_gain 0.22 to 0.40; iref_vthp 0.88 to 0.93; trim_step_min 11.3 and trim_step_max
-16.5 ppm/C; vsum_phase_margin 57.2 to 78.0 deg; x_vthn_code 0.41 to 0.71 mV (all met). x_vthn
-(0.52 to 1.21 mV against 0.5) is missed and recorded out of reach: three attempts
-(doc/attempts/x_vthn_1.md to _3.md) meet it only by giving up 3 to 9 ppm/C of box TC.
+Own rows of the design review (doc/design_review.rst), same run: v25_slope 817 to 940 uV/K;
+vtx_loop_gain 0.13 to 0.31; iref_vthp 0.89 to 0.94; trim_step_min 10.2 and trim_step_max
+13.6 ppm/C; vsum_phase_margin 62.4 to 85.6 deg; x_vthn 0.29 to 0.41 mV and x_vthn_code 0.09 to
+0.11 mV (met since attempt 4, doc/attempts/x_vthn_4.md). residual_tc is the box TC with the
+slope set exactly, VREF read between adjacent codes: the bow that the curvature term MPCT leaves.
 The AC and noise benches (psrr, loop, iref, vsumloop, the model's .noise) take their operating
 point from a power-up and print op_tran_mv, its largest difference from the settled power-up on
-VREF, VREFC, X and the buffer's first stage: at most 0.003 mV.
+VREF, VREFC, X and the buffer's first stage.
 
 The production procedure reads VREF at codes 0 and 31 at -40 and 125 C and solves for a target
-chord slope of 18.23 ppm/C, taken once from the typical model. Against the zero-chord code it
-gains 2.5 to 9.9 ppm/C at the five corners on the circuit, and 7.8 ppm/C on average over 300
-mismatch samples of the model (`make yield`), where 100 % of the samples meet 60 ppm/C and 11 %
-meet 30 ppm/C.
+chord slope of 13.45 ppm/C, taken once from the typical model (`make procedure`). It picks the
+best whole code at every corner on the circuit; the box TC at its code was 24.2 to 43.6 ppm/C
+before the curvature term and is 2.0 to 10.0 ppm/C now.
 
 The drawn core (`signoff run signoff/alcvtref_core.toml`): DRC clean with the kit's KLayout deck,
 LVS matching the core's schematic, extraction checked against Magic's capacitance, its own row
-vthn_slope (VTHN's slope, core alone, tt) at -919 uV/K, and the layout fault core_unit_miswired
-caught by LVS. The own rule scripts (rules/lu_b.py, rules/metal_space.py) find no violation on it.
-The core measures 4.68e4 um2 (signoff's core.area_um2, held under 60000 by a goal row) in 23 rows of
-one length, most of it the trim array; doc/core_layout.png shows it.
+vthn_slope (VTHN's slope, core alone, tt) at -919 uV/K, the goal on its area, and the layout fault
+core_unit_miswired caught by LVS. The own rule scripts (rules/lu_b.py, rules/metal_space.py) find
+no violation on it. The core measures 4.68e4 um2 (signoff's core.area_um2, held under 60000 by a
+goal row) in 23 rows of one length, most of it the trim array; the extractor's units, M1VTH with
+MSEN and the PMOS mirrors are common-centroid arrays between dummies, and vsum's replica follower
+MF sits beside M1A. doc/core_layout.png shows it.
 
 Planted faults: trim_bit_swapped (caught by trim_monotonic, and as trim_bit_swapped_model by the
 model's model_reversals), startup_never_injects (startup_zero), model_sign and model_step (the
-model's own tests, row model_tests), ready_wrong_node (vref_overshoot: the replica's mirror gate on
-VSS instead of IGP lets the buffer go at 1.56 V at ff, 125 C, and VREF overshoots by 44 %) and core_unit_miswired (LVS in
-alcvtref_core). `make crossings` was run outside CI before the ready gate (doc/crossings.md): every
-block worked at the three crossing corners; it has not been run again since.
+model's own tests, row model_tests), ready_wrong_node (vref_overshoot: the replica's mirror gate
+on VSS instead of IGP lets the buffer go early) and core_unit_miswired (LVS in alcvtref_core).
+`make crossings` was run again outside CI for this version (doc/crossings.md).
 
 ## Use
 
@@ -119,12 +122,14 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
-installs what it uses and calls `make test`. On a clean clone of 6e13bdb with an empty HOME,
-`.ci/run` took 1819 s on 8 cores (the alcvtref rows 1075 s, its six faults 690 s) and exited 0,
-just over the 30 minutes aimed at. alcvtref ended SIGNOFF OPEN (x_vthn, recorded out of reach, and
-brownout_peak, in signoff/pending) and alcvtref_core SIGNOFF PASS (run on this machine,
-2026-12-26); every row figure equals that of the run named above. `signoff run --release` was not
-run on this version; with brownout_peak open and not recorded out of reach it would not pass.
+installs what it uses and calls `make test`. On a clean clone of 9d88572 with an empty HOME,
+`.ci/run` took 2622 s on 8 cores and exited 0: alcvtref SIGNOFF PASS (36 of 36 rows, its six
+faults caught) and alcvtref_core SIGNOFF PASS, pytest 366 passed (this machine, 2026-12-26).
+That is 44 minutes, over the 30 minutes aimed at: the alcvtref rows took 1505 s (the trim sweep's
+100 mismatch samples about half of the CPU time, the model's 20 samples a fifth) and the faults
+1052 s, the longest being trim_bit_swapped, which runs the whole trim sweep again. signoff/pending
+holds two parts that are not rows (the 4:1 extractor ratio, which signoff's LVS can't compare,
+and the thermal sense, not built). `signoff run --release` was not run on this version.
 
 ## Tree
 

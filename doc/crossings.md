@@ -16,7 +16,31 @@ The benches are vtxloop (vtx), zerostart (startup), iref (v25gen), xvthn (vsum) 
 each at fast_hot_low, ss_bcs and ff_wcs, and trimsweep (trim) at ss_bcs and ff_wcs. Slow and cold
 at 3.0 V is the locked corner ss, so every row already runs there in CI.
 
-## What was run
+## Second version, with the curvature term
+
+`make crossings` on 9d88572 with this machine's 8 cores (extracted core, the other blocks as
+schematics), 2026-12-26, while `make yield` ran beside it. Each figure is what `signoff sim`
+printed; the logs stay in build/crossings/.
+
+| Bench (block) | fast_hot_low | ss_bcs | ff_wcs | Row |
+|---|---|---|---|---|
+| vtxloop (vtx): loop gain | 0.131 | 0.212 | 0.213 | vtx_loop_gain <= 0.5, met |
+| zerostart (startup): error 50 us after release, -40 and 125 C | 0.0001 %, 0.001 % | 0.0001 %, 0.001 % | 0.007 %, 0.071 % | startup_zero <= 1 %, met |
+| iref (v25gen): Iref R against Vsg1 | 0.938 | 0.896 | 0.891 | iref_vthp 0.8..1.1, met |
+| xvthn (vsum): bow, change with code (mV) | 0.30, 0.11 | 0.35, 0.11 | 0.37, 0.10 | x_vthn, x_vthn_code, met |
+| loop (buf): phase margin at 10, 33, 100 pF (deg) | 82.3, 77.9, 66.4 | 83.5, 79.8, 70.0 | 84.2, 80.7, 71.4 | phase_margin >= 50, met |
+| trimsweep (trim), nominal: best box TC and its code; best setting between codes; steps (ppm/C) | | 5.7 at code 4; 5.0 at 4.4; 12.2 to 13.2 | 23.4 at code 31; past 31; 10.6 to 12.0 | trim_step, trim_monotonic met; best code under 60 and 30 |
+
+Every block works at the three crossings. The curvature term widens the spread of the zero-slope
+code over the corners: at ss_bcs it sits near code 4.4, and at ff_wcs the slope at code 31 is still
+-24.6 ppm/C, so the best setting lies just past the trim's end and code 31 leaves 23.4 ppm/C (the
+best setting at the locked corners runs from 10.3 at fs to 23.7 at sf). The run before the
+curvature term (below) had the ff_wcs zero near code 26. The residual bow at ss_bcs, 5.0 ppm/C,
+is inside the 22 ppm/C that residual_tc_all holds at the locked corners.
+
+## The first version
+
+### What was run
 
 `make crossings` on fc8dea0 with this machine's 8 cores (extracted core, the other blocks as
 schematics), 2026-12-25. Its trim sweep was first started with the mismatch samples and stopped;
@@ -47,7 +71,7 @@ rows miss at the crossings as at the corners; they are recorded out of reach (do
 crossing; the loop current ran from 0.79 uA (ff_wcs, 27 C) to 1.85 uA (fast_hot_low, 125 C), inside
 the benches' window.
 
-## An earlier trial
+### An earlier trial
 
 Before the extractor's rework (failures.md 22) the trim sweep was tried at two passive crossings
 from a copy of the configuration with two extra corners at 3.0 V, ss MOS with bcs passives and ff

@@ -20,7 +20,7 @@ output is buffered and drives 10 to 100 pF.
   shows that the chain has headroom; then the buffer follows the filter up to VREFC.
 
 Only the slope is trimmed. VREF's value at 27 C and the buffer's offset are not trimmed, and they
-spread with process and mismatch (below). VREF is about 0.72 V at code 16, tt, 27 C.
+spread with process and mismatch (below). VREF is about 0.77 V at code 16, tt, 27 C.
 
 ## Pins
 
@@ -51,42 +51,45 @@ unless the row says otherwise. "Circuit" means the whole reference on transistor
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| tc_typ: box TC -40..125 C at the procedure's code | <= 60 ppm/C | 31.5 ppm/C (code 13) | tt | circuit |
-| tc_trimmed | <= 60 ppm/C | 24.2 to 43.6 ppm/C | five corners | circuit |
-| tc_trimmed_30 (stretch) | <= 30 ppm/C | 24.2 to 43.6 ppm/C, met at fs only | five corners | circuit |
-| trim_step, mean step per LSB | 5 to 20 ppm/C | 11.8 to 15.9 ppm/C | five corners | circuit |
+| tc_typ: box TC -40..125 C at the procedure's code | <= 60 ppm/C | 2.1 ppm/C (code 17) | tt | circuit |
+| tc_trimmed | <= 60 ppm/C | 2.0 to 10.0 ppm/C | five corners | circuit |
+| tc_trimmed_30 (stretch) | <= 30 ppm/C | 2.0 to 10.0 ppm/C, met | five corners | circuit |
+| trim_step, mean step per LSB | 5 to 20 ppm/C | 10.7 to 12.8 ppm/C | five corners | circuit |
 | trim_monotonic | 0 reversals | 0 | five corners | circuit |
-| trim_cover: some code meets 60 ppm/C | <= 60 ppm/C | 16.5 to 48.6 ppm/C | 20 mismatch samples at each corner | circuit |
-| line_reg, 3.0 to 3.6 V, 27 C, code 16 | <= 6 mV | 0.47 to 0.51 mV | five corners | circuit |
-| psrr at 100 kHz, 100 pF | >= 20 dB | 29.6 to 38.1 dB | five corners | circuit |
-| phase_margin, 10 to 100 pF | >= 50 deg | 66.3 to 84.9 deg | five corners | circuit |
+| trim_cover: some code meets 60 ppm/C | <= 60 ppm/C | 1.0 to 12.5 ppm/C | 20 mismatch samples at each corner | circuit |
+| line_reg, 3.0 to 3.6 V, 27 C, code 16 | <= 6 mV | 0.52 to 0.62 mV | five corners | circuit |
+| psrr at 100 kHz, 100 pF | >= 20 dB | 41.6 to 49.1 dB | five corners | circuit |
+| phase_margin, 10 to 100 pF | >= 50 deg | 66.4 to 84.9 deg | five corners | circuit |
 | startup_10us, startup_1ms, startup_zero | <= 1 % | 0 to 0.17 % | five corners, -40 and 125 C | circuit |
-| idd | <= 50 uA | 29.8 uA | tt | circuit |
+| idd | <= 50 uA | 31.3 uA | tt | circuit |
 | model_fit: model against circuit, codes 0, 16, 31 | <= 1 mV | 0.12 mV | tt | model and circuit |
 | model_reversals | 0 | 0 | five corners | model |
-| model_proc_tc: box TC at the procedure's code | <= 60 ppm/C | 29.5 to 35.6 ppm/C | 20 mismatch samples, tt | model |
-| model_yield30 (stretch) | >= 0.9 | 0.05 | 20 mismatch samples, tt | model |
+| model_proc_tc: box TC at the procedure's code | <= 60 ppm/C | 1.4 to 9.2 ppm/C | 20 mismatch samples, tt | model |
+| model_yield30 (stretch) | >= 0.9 | 1.0 | 20 mismatch samples, tt | model |
 | model_tests | 0 failed | 0 | | model's own tests |
-| v25_slope (design review) | 300 to 1500 uV/K | 815 to 930 uV/K | five corners | circuit |
-| vtx_loop_gain | <= 0.5 | 0.22 to 0.40 | five corners | circuit |
-| iref_vthp | 0.8 to 1.1 | 0.88 to 0.93 | five corners | circuit |
-| trim_step_min, trim_step_max | >= 5, <= 20 ppm/C | 11.3 and 16.5 ppm/C | five corners | circuit |
-| vsum_phase_margin | >= 50 deg | 57.2 to 78.0 deg | five corners, codes 0 and 31 | circuit |
-| x_vthn: bow of X - VTHN | <= 0.5 mV | 0.52 to 1.21 mV, missed, out of reach | five corners | circuit |
-| x_vthn_code | <= 1 mV | 0.41 to 0.71 mV | five corners | circuit |
-| vref_overshoot: VREF over final during power-up | <= 5 % (goal 2) | 0 % (10 us ramp), 1.3 to 3.3 % (1 ms) | five corners, -40 and 125 C | circuit |
-| ready_vdd: supply at release, 1 ms ramp | 1.7 to 2.7 V | 1.87 to 2.62 V | five corners, -40 and 125 C | circuit |
+| v25_slope (design review) | 300 to 1500 uV/K | 817 to 940 uV/K | five corners | circuit |
+| vtx_loop_gain | <= 0.5 | 0.13 to 0.31 | five corners | circuit |
+| iref_vthp | 0.8 to 1.1 | 0.89 to 0.94 | five corners | circuit |
+| trim_step_min, trim_step_max | >= 5, <= 20 ppm/C | 10.2 and 13.6 ppm/C | five corners | circuit |
+| vsum_phase_margin | >= 50 deg | 62.4 to 85.6 deg | five corners, codes 0 and 31 | circuit |
+| x_vthn: bow of X - VTHN | <= 0.5 mV | 0.29 to 0.41 mV | five corners | circuit |
+| x_vthn_code | <= 1 mV | 0.09 to 0.11 mV | five corners | circuit |
+| curvature_term: MPCT's second-order coefficient per uA | <= -2 uV/K2 per uA | -21.3 to -13.3 | five corners, code 16 | circuit |
+| residual_tc: box TC with the slope set exactly (goal 10) | <= 12 ppm/C | 1.9 ppm/C | tt | circuit |
+| residual_tc_all (goal 15) | <= 22 ppm/C | 1.9 to 7.4 ppm/C | five corners | circuit |
+| vref_overshoot: VREF over final during power-up | <= 5 % (goal 2) | 0 % (10 us ramp), up to 3.1 % (1 ms) | five corners, -40 and 125 C | circuit |
+| ready_vdd: supply at release, 1 ms ramp | 1.7 to 2.7 V | 2.12 to 2.69 V | five corners, -40 and 125 C | circuit |
 | release_edges, power-up and after the dip | exactly 1 | 1 | five corners, -40 and 125 C | circuit |
 | vref_held: VREF while held | <= 100 mV | 0.10 mV | five corners, -40 and 125 C | circuit |
-| brownout_peak: VREF over final, 20 us dip to 1.5 V | <= 5 % | 1.9 to 5.3 %, missed at ff and fs, 125 C | five corners, -40 and 125 C | circuit |
-| brownout_settle: 50 us after the dip | <= 1 % | 0.05 % or less | five corners, -40 and 125 C | circuit |
-| psrr_margin (goal 30 dB) | >= 26 dB | 29.6 to 38.1 dB | five corners | circuit |
-| idd_budget | <= 35 uA | 29.8 uA | tt | circuit |
+| brownout_peak: VREF over final, 20 us dip to 1.5 V | <= 5 % | 2.2 to 3.8 % | five corners, -40 and 125 C | circuit |
+| brownout_settle: 50 us after the dip | <= 1 % | 0.04 % or less | five corners, -40 and 125 C | circuit |
+| psrr_margin (goal 30 dB) | >= 26 dB | 41.6 to 49.1 dB | five corners | circuit |
+| idd_budget | <= 35 uA | 31.3 uA | tt | circuit |
 
-x_vthn and x_vthn_code are the design review's own rows. Three recorded attempts (doc/attempts)
-show that meeting them costs 3 to 9 ppm/C of box TC at the best code, so the design keeps the bow.
-The drawn core alone (`signoff run signoff/alcvtref_core.toml`) passes DRC with the kit's deck,
-LVS and its own row vthn_slope (-896 uV/K at tt).
+x_vthn and x_vthn_code are the design review's own rows, met since the fourth attempt
+(doc/attempts/x_vthn_4.md), once the curvature had a knob of its own. The drawn core alone
+(`signoff run signoff/alcvtref_core.toml`) passes DRC with the kit's deck, LVS, its area goal
+(at most 60000 um2) and its own row vthn_slope (-919 uV/K at tt).
 
 ## Temperature coefficient and trim
 
@@ -94,20 +97,30 @@ LVS and its own row vthn_slope (-896 uV/K at tt).
 
 ![TC slope against code](plot_slope_code.png)
 
-Before trim, at code 16, VREF's box TC is 57 ppm/C at tt (model) and 56 to 168 ppm/C (model, worst at ff) over the
-corners, and 65 ppm/C on average over 300 mismatch samples at tt, with a
-standard deviation of 25 ppm/C and a worst sample of 205 ppm/C. The trim moves the least-squares
-slope by 12.0 to 16.4 ppm/C a code (row trim_step), with no reversal over the 32 codes, so its
-reach of about 430 ppm/C covers every corner and sample that was run.
+Before trim, at code 16, VREF's box TC is 11.8 ppm/C at tt (model) and 11.8 to 88.0 ppm/C (model,
+worst at sf) over the corners, and 19.0 ppm/C on average over the 20 mismatch samples of the CI
+run at tt, with a standard deviation of 14.7 ppm/C and a worst sample of 54.8 ppm/C. The trim
+moves the least-squares slope by 10.2 to 13.6 ppm/C a code (rows trim_step_min and
+trim_step_max), with no reversal over the 32 codes, so its reach of about 360 ppm/C covers every
+corner and sample that was run. At the crossing of ff MOS with wcs resistors the best setting
+lies just past code 31 (doc/crossings.md).
 
-VREF at 27 C, code 16, is 724.9 mV at tt. Over 300 mismatch samples at tt its standard deviation
-is 5.2 mV (709.5 to 741.5 mV); over the corners it runs from 690.8 mV (ff) to 759.5 mV (ss) (model). The trim moves
-this value as well, by about 1.7 mV a code (697 to 749 mV from code 0 to 31 at 25 C, tt, model),
-so a trimmed part's VREF also carries its code.
+VREF at 27 C, code 16, is 773.6 mV at tt. Over the 20 mismatch samples its standard deviation is
+4.4 mV (764.1 to 782.0 mV); over the corners it runs from 736.9 mV (ff) to 809.7 mV (ss) (model).
+The trim moves this value as well, by about 1.7 mV a code, so a trimmed part's VREF also carries
+its code.
 
-After trim the residual is the curvature of VTHN + V25, which the slope trim can't take out:
-30.2 ppm/C at the best continuous code at tt (model), and 31.7 ppm/C at the code the procedure
-picks on the transistors. The stretch row (30 ppm/C) is met at fs alone.
+The slope trim can't take out the curvature of VTHN + V25. V25 = I25 Rtri rises as T^1.5 through
+the triode's mobility, so the sum is a convex bow with its bottom at 65 to 80 C. vsum's curvature
+term MPCT, a PB copy at W/L 1/10 (about 0.1 uA at 27 C, tt), joins Iref in the triode's gate
+chain. The core current it copies rises faster than Iref and bends upward, so the triode's
+overdrive grows most at both ends of the range and the bow flattens. The bench curvature reads
+VREF's second-order coefficient at code 16 with MPCT's current in the chain and with it sent to
+VSS: -13.3 to -21.3 uV/K2 per uA of that current over the corners (row curvature_term). The box
+TC with the slope set exactly, VREF read between adjacent codes, is 1.9 ppm/C at tt and 1.9 to
+7.4 ppm/C over the corners (rows residual_tc and residual_tc_all), against about 35 ppm/C at tt
+before the term. MPCT also takes about 200 ppm/C of V25's rise; the triode is 2 x 7.7 um long, not
+2 x 6.5 um, to put it back.
 
 ## Production trim procedure
 
@@ -119,7 +132,7 @@ every part (model/procedure.py):
 |---|---|
 | Tester temperatures T1, T2 | -40 C and 125 C |
 | Codes read | 0 and 31 |
-| Target chord slope | +18.23 ppm/C of the mean of the four readings |
+| Target chord slope | +13.45 ppm/C of the mean of the four readings |
 | Trim law | r(x) = (236 + 3x)/(262 + x) |
 
 1. At T1, set code 0 and read VREF; set code 31 and read VREF.
@@ -135,51 +148,52 @@ The target is not zero because the best box is not where the chord is flat. The 
 curvature and the trim's departure from its written law (its unit and side fingers differ in
 width) both move the best code above the zero-chord one. The target is the chord slope at which
 the procedure, run on the typical model's four readings, returns the model's best continuous
-code (12.74 at tt); `make procedure` computes it and writes it into model/procedure.py.
+code; `make procedure` computes it and writes it into model/procedure.py. The model of the
+CI run below gives 13.84 ppm/C at tt; the difference moves the unrounded code by about 0.03.
 
 The procedure against the zero-chord one, run on the transistors (bench trim, extracted core,
 the clean-clone CI run named at the end):
 
 | Corner | Procedure's code | Box TC (ppm/C) | Zero-chord code | Box TC (ppm/C) | Best code (trimsweep) |
 |---|---|---|---|---|---|
-| tt | 13 | 31.7 | 12 | 35.6 | 13, 31.7 |
-| ss | 21 | 34.0 | 20 | 36.5 | 21, 34.0 |
-| ff | 6 | 31.5 | 5 | 41.4 | 6, 31.5 |
-| sf | 18 | 43.2 | 17 | 48.6 | 18, 43.2 |
-| fs | 8 | 24.9 | 6 | 30.6 | 7, 20.9 |
+| tt | 17 | 2.1 | 16 | 11.3 | 17, 2.1 |
+| ss | 22 | 2.0 | 21 | 10.4 | 22, 2.0 |
+| ff | 13 | 8.3 | 12 | 19.1 | 13, 8.3 |
+| sf | 24 | 7.7 | 23 | 10.8 | 24, 7.7 |
+| fs | 10 | 10.0 | 9 | 19.3 | 10, 10.0 |
 
-The procedure gains 2.5 to 9.9 ppm/C at every corner. On the 100 mismatch samples of the row
-trim_cover (20 at each corner, transistors, box TC on their 15 C grid) the procedure's box TC
-averages
-32.8 ppm/C (worst 50.7) against 38.4 ppm/C (worst 59.4) for the zero-chord code, a mean gain of
-5.6 ppm/C. The gain is not positive on every sample (-10.3 to +13.9 ppm/C): the target is one
-constant, and it picks the best of the codes swept around it in 76 of the 100 samples. At fs it
-picks code 8, one above the best code 7 (24.9 against 20.9 ppm/C).
+The procedure picks the best whole code at every corner and gains 3.1 to 10.8 ppm/C over the
+zero chord. On the 100 mismatch samples of the row trim_cover (20 at each corner, transistors,
+box TC on their 15 C grid) the procedure's box TC averages 7.2 ppm/C (worst 15.1) against
+13.1 ppm/C (worst 21.2) for the zero-chord code, a mean gain of 6.0 ppm/C. The gain is not positive
+on every sample (-6.9 to +16.4 ppm/C): the target is one constant, and it picks the best of the
+codes swept around it in 73 of the 100 samples.
 
 ## Trim yield
 
 ![Box TC at the procedure's code over 300 mismatch samples](plot_yield.png)
 
-The model (`make yield`: `signoff sim signoff/alcvtref.toml model --corner tt --samples 300`,
-block runs with the kit's mismatch, fixed seeds 1 to 300) puts each sample through the
-procedure and takes the box TC at the code it picks:
+The 300-sample yield below (`make yield`: `signoff sim signoff/alcvtref.toml model --corner tt
+--samples 300`, block runs with the kit's mismatch, fixed seeds 1 to 300) is of the version before
+the curvature term and has not been run again; a sample of the model now takes about 100 s on
+one core. The CI run's 20 samples of the same bench give the current figures: every sample meets
+30 ppm/C at the procedure's code (row model_yield30), and its box TC is 1.4 to 9.2 ppm/C (row
+model_proc_tc).
 
-| Over 300 samples at tt (model) | Procedure | Zero chord | Best code |
+| Over 300 samples at tt (model, before the curvature term) | Procedure | Zero chord | Best code |
 |---|---|---|---|
 | Meet 60 ppm/C | 100 % | 100 % | 100 % |
 | Meet 30 ppm/C | 11 % | 0 % | 11 % |
 | Mean box TC | 32.5 ppm/C | 40.3 ppm/C | 32.4 ppm/C |
 | Worst box TC | 38.0 ppm/C | 48.9 ppm/C | 38.0 ppm/C |
 
-The procedure picks the best whole code in 92.7 % of the samples and gains 7.8 ppm/C on
-average over the zero chord. No sample failed to simulate. In CI the same bench runs 20 of
-these samples (rows model_proc_tc, every sample at most 60 ppm/C, and the stretch row
-model_yield30).
-
 ## Error budget
 
 Each contributor against the 60 ppm/C row and for VREF's value at 27 C, from the model
 (`make budget`: the 300 samples of `make yield` and the model bench's corner runs of the CI run).
+The table is of the version before the curvature term and has not been made again; the residual
+curvature row in particular is now 1.9 ppm/C at tt and up to 7.4 ppm/C over the corners (row
+residual_tc_all).
 Curvature, quantisation and the procedure's pick add up to the box TC at the procedure's code;
 the buffer's offset drift is part of the curvature and is shown on its own for its size. The
 slope rows are what the trim takes out, and the absolute rows are not trimmed.
@@ -216,31 +230,29 @@ spreads by 5.2 mV (one sigma) with mismatch, mostly from VTHN and from vsum's fo
 
 ![Buffer loop gain](plot_loop.png)
 
-- Supply current: 29.8 uA at tt, 3.3 V, 27 C, code 16 (bench idd, the mean over 400 to 500 us
+- Supply current: 31.3 uA at tt, 3.3 V, 27 C, code 16 (bench idd, the mean over 400 to 500 us
   after a 10 us ramp). The ready gate's replica and comparator take about 0.8 uA of it.
 - Start-up: VREF stays under 0.2 mV until the ready gate releases the buffer, then rises with the
   buffer's input filter (about 4 us) to its final value. On the 1 ms ramp the gate releases at
-  1.87 V (ff, 125 C) to 2.62 V (ss, -40 C), once, and VREF's peak is 1.3 to 3.3 % over its final
-  value; on the 10 us ramp the core starts after the ramp and VREF never passes its final value.
-  50 us after either ramp VREF is within 0.17 % of its final value, and within 0.08 % after a
-  release from the zero-current state. The gate releases when a quarter-scale replica of vsum's
-  gate chain (MPGO, RG, MD into X) carries 80 % of a saturated copy of the same mirror, plus a
-  share of the core current that lifts the threshold hot, where VREFC is most sensitive to the
-  chain's headroom.
-- Brown-out: after a 20 us dip of the supply to 1.5 V (1 us edges) VREF is within 0.05 % of its
+  2.12 V (ff, 125 C) to 2.69 V (ss, -40 C), once, and VREF's peak is up to 3.1 % over its final
+  value (fs, 125 C); on the 10 us ramp the core starts after the ramp and VREF never passes its
+  final value. 50 us after either ramp VREF is within 0.17 % of its final value, and within 0.07 %
+  after a release from the zero-current state. The gate releases when a quarter-scale replica of
+  vsum's gate chain (MPGO with a quarter of MPCT, RG, MD into X) carries 76 % of a saturated copy
+  of the same mirror, plus a share of the core current that lifts the threshold hot, where VREFC
+  is most sensitive to the chain's headroom.
+- Brown-out: after a 20 us dip of the supply to 1.5 V (1 us edges) VREF is within 0.04 % of its
   final value 50 us after the supply is back, and the gate releases once. In the first
-  microsecond of the dip, before the gate takes hold, VREF rises 1.9 to 5.3 % (5.3 % at ff and
-  5.2 % at fs, 125 C, over the project's 5 %; doc/failures.md, 46).
-- Mismatch of the gate (not a row): over 20 samples at ss, -40 C on the 1 ms ramp the release
-  is 2.52 to 2.70 V and the overshoot up to 2.8 %; at ff, 125 C the release is 1.74 to 1.99 V
-  and the overshoot up to 7.5 %, over the 5 % that the corner row holds. Every sample releases once.
-- Supply rejection: 29.6 to 38.1 dB at 100 kHz with 100 pF (34.8 dB at tt; 62.4 dB at DC, tt).
-  The dip at 100 kHz is in VREFC, so the buffer's input filter (a 40 kHz pole with vsum's triode
-  as its source resistance) is what lifts it. Every AC bench takes its operating point from a
-  power-up: it differs from the settled power-up by at most 0.003 mV on VREF, VREFC, X and the
-  buffer's first stage.
-- Buffer stability: phase margin 66.3 to 84.9 deg from 10 to 100 pF at every corner; the loop
-  crosses unity near 100 kHz at tt. vsum's loop, now with the gate's replica on X: 57.2 to 78.0 deg.
+  microseconds of the dip, before the gate takes hold, VREF rises 2.2 to 3.8 %.
+- Mismatch of the gate (not a row), on the version before the curvature term: over 20 samples at
+  ss, -40 C on the 1 ms ramp the release was 2.52 to 2.70 V and the overshoot up to 2.8 %; at ff,
+  125 C the release was 1.74 to 1.99 V and the overshoot up to 7.5 %, over the 5 % that the corner
+  row holds. Every sample released once. Not run again.
+- Supply rejection: 41.6 to 49.1 dB at 100 kHz with 100 pF. The dip at 100 kHz is in VREFC, so
+  the buffer's input filter (a 40 kHz pole with vsum's triode as its source resistance) is what
+  lifts it. Every AC bench takes its operating point from a power-up.
+- Buffer stability: phase margin 66.4 to 84.9 deg from 10 to 100 pF at every corner; the loop
+  crosses unity near 100 kHz at tt. vsum's loop, with the gate's replica on X: 62.4 to 85.6 deg.
 
 ## Noise
 
@@ -251,19 +263,19 @@ the bench model at each corner; the noise of each device is summed by the block 
 
 | Corner | 0.1 to 10 Hz (uV rms) | 10 Hz to 100 kHz (uV rms) |
 |---|---|---|
-| tt | 62.7 | 110.8 |
-| ss | 48.2 | 88.6 |
-| ff | 110.7 | 193.8 |
-| sf | 103.7 | 184.1 |
-| fs | 50.3 | 87.4 |
+| tt | 58.3 | 105.2 |
+| ss | 47.9 | 84.4 |
+| ff | 83.9 | 153.5 |
+| sf | 82.8 | 147.3 |
+| fs | 48.3 | 85.2 |
 
-At tt the density is 8.0 uV/rtHz at 10 Hz and 0.71 uV/rtHz at 1 kHz. From 0.1 to 10 Hz the noise
-is flicker noise of PMOS mirrors: vsum 48 % (its gate-chain copies MPGO, MPGD and the follower's
-current source MPF), the core 22 %, the buffer 21 % and v25gen 9 %. The kit's poly resistors do
-make noise in ngspice (a lone rppd and rhigh match 4kTR, tests/test_noise.py), but here they carry
-0.008 % of the 0.1 to 10 Hz power and 0.55 % of the 10 Hz to 100 kHz power. The specification has
-no noise row; 62.7 uV rms is about 90 ppm of VREF, so a user that needs less must filter VREF or
-the mirrors must be made larger.
+At tt the density is 7.5 uV/rtHz at 10 Hz and 0.70 uV/rtHz at 1 kHz. From 0.1 to 10 Hz the noise
+is flicker noise of PMOS mirrors: vsum 36 % (its gate-chain copies MPGO, MPGD, MPCT and the
+follower's current source MPF), the core 28 %, the buffer 24 % and v25gen 12 %. The kit's poly
+resistors do make noise in ngspice (a lone rppd and rhigh match 4kTR, tests/test_noise.py), but
+here they carry 0.01 % of the 0.1 to 10 Hz power. The specification has no noise row; 58 uV rms
+is about 75 ppm of VREF, so a user that needs less must filter VREF or the mirrors must be made
+larger.
 
 ## Area
 
@@ -283,16 +295,15 @@ most of the core is the trim array, whose 16 um long unit devices are sized for 
 
 ## Where the figures come from
 
-- The results table, the start-up, brown-out, rejection, current and stability figures, the area
-  estimate and the plots plot_startup.png and plot_psrr.png: `signoff run signoff/alcvtref.toml`
-  (extracted core, the other blocks as schematics) on the working tree that became 108ac77 (its circuits and benches), on this machine on
-  2026-12-26; doc/plots.py read its build/signoff/alcvtref/spec. The gate's mismatch figures:
-  `signoff sim signoff/alcvtref.toml startup --samples 20` on the same tree.
-- Not made again since the ready gate and the gate chain's change (both move VREF by under
-  1 mV and tc_typ by 0.2 ppm/C): the corner table of the trim procedure, the noise table, the
-  error budget's corner columns and the other plots, from `.ci/run` on a clean clone of dafd5fc
-  with an empty HOME on 2026-12-25 (`signoff run` in `make test`).
-- Yield and the budget's mismatch columns: `make yield` on the working tree that became 4e3a128
-  (300 samples at tt, model), and `make budget`.
-- The procedure's target: the bench model at tt, nominal (`make procedure`), 18.23 ppm/C.
+- The results table, the TC, trim-procedure, start-up, brown-out, rejection, current, stability
+  and noise figures, the model's corner figures and the plots other than plot_yield.png:
+  `signoff run signoff/alcvtref.toml` in `.ci/run` on a clean clone of 9d88572 with an empty HOME
+  (extracted core, the other blocks as schematics), on this machine on 2026-12-26; doc/plots.py
+  read its build/signoff/alcvtref/spec.
+- Yield, plot_yield.png and the error budget: `make yield` and `make budget` on the working tree
+  that became 4e3a128 (300 samples at tt, model), before the curvature term; not made again.
+- The gate's mismatch figures: `signoff sim signoff/alcvtref.toml startup --samples 20` on the
+  tree that became 108ac77, before the curvature term; not made again.
+- The procedure's target: the bench model at tt, nominal (`make procedure`), 13.45 ppm/C, on the
+  tree that became 867fb3a.
 - The area: signoff's core.area_um2 of the drawn core, and the estimate above.

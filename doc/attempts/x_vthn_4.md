@@ -26,7 +26,7 @@ its change between codes 0 and 31 as 0.68 and 0.10 mV.
 
 ## The rows, extracted core
 
-`signoff sim signoff/alcvtref.toml xvthn --corner tt,ss,ff,sf,fs` on the tree of 867fb3a:
+Bench xvthn in the signoff run of the clean-clone CI of 9d88572:
 
 | corner | bow (mV) | change with code (mV) |
 |---|---|---|
