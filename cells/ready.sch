@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ready: holds the buffer until vsum's gate chain has headroom. A quarter-scale replica of MPGO, RG and MD into X (left)} -400 -200 0 0 0.3 0.3 {}
-T {is compared with a saturated copy of the same mirror (middle); HOLD falls when the replica carries 80 % of the copy,} -400 -170 0 0 0.3 0.3 {}
+T {is compared with a saturated copy of the same mirror (middle); HOLD falls when the replica carries 76 % of the copy,} -400 -170 0 0 0.3 0.3 {}
 T {plus a small share of the core current that lifts the threshold hot, where VREFC is most sensitive to G25.} -400 -140 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -80 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -60 0 0 {name=p2 lab=VSS}

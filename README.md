@@ -28,8 +28,9 @@ slope-trimmed by a static 5-bit code (pins T4..T0) and its output is buffered in
   RG: it rises faster than Iref and bends upward, so it takes V25's T^1.5 bow out.
 - `buf` is a two-stage Miller follower biased from PR, behind a 1.5 Mohm, 2.5 pF input filter.
 - `ready` holds the buffer off (bias line at VDD, VREF and the filter at VSS) until a quarter-scale
-  replica of vsum's gate chain into X carries 80 % of a saturated copy, plus a small share of the
-  core current; then the buffer follows the filter up to VREFC. It has no hysteresis.
+  replica of vsum's gate chain into X (with a quarter of MPCT) carries 76 % of a saturated copy,
+  plus a small share of the core current; then the buffer follows the filter up to VREFC. It has
+  no hysteresis.
 
 There is no logic: the trim code is a static pin set, and its complements are made by HV inverters
 inside `trim`. The specification's logic checks (self-checking bench, reset test, OpenROAD flow, a
@@ -141,7 +142,7 @@ and the thermal sense, not built). `signoff run --release` was not run on this v
     benches/    plain ngspice decks (line, startup, brownout, zerostart, idd; blocks/ for the review
                 rows; core/ for the core alone) and the command benches trim.py, trimsweep.py,
                 psrr.py, loop.py, vrefmodel.py (bench model), modeltests.py, blocks/iref.py,
-                blocks/vsumloop.py with benches/measure.py
+                blocks/vsumloop.py, blocks/curvature.py with benches/measure.py
     model/      the Python model: blocks.py (fits of the block runs), vref.py (Vref and the trim),
                 noise.py (.noise at VREF), procedure.py (the production trim procedure),
                 set_target.py, yield_report.py, budget.py
