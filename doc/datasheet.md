@@ -173,19 +173,22 @@ codes swept around it in 73 of the 100 samples.
 
 ![Box TC at the procedure's code over 300 mismatch samples](plot_yield.png)
 
-The 300-sample yield below (`make yield`: `signoff sim signoff/alcvtref.toml model --corner tt
---samples 300`, block runs with the kit's mismatch, fixed seeds 1 to 300) is of the version before
-the curvature term and has not been run again; a sample of the model now takes about 100 s on
-one core. The CI run's 20 samples of the same bench give the current figures: every sample meets
-30 ppm/C at the procedure's code (row model_yield30), and its box TC is 1.4 to 9.2 ppm/C (row
-model_proc_tc).
+The model (`make yield`: `signoff sim signoff/alcvtref.toml model --corner tt --samples 300`,
+block runs with the kit's mismatch, fixed seeds 1 to 300, on 91241e6) puts each sample through the
+procedure and takes the box TC at the code it picks. Samples 61 and 265 gave no figures: the bias
+block's operating point failed (doc/failures.md, 53), so `make yield` ends with an error; the
+table is over the other 298.
 
-| Over 300 samples at tt (model, before the curvature term) | Procedure | Zero chord | Best code |
+| Over 298 samples at tt (model) | Procedure | Zero chord | Best code |
 |---|---|---|---|
 | Meet 60 ppm/C | 100 % | 100 % | 100 % |
-| Meet 30 ppm/C | 11 % | 0 % | 11 % |
-| Mean box TC | 32.5 ppm/C | 40.3 ppm/C | 32.4 ppm/C |
-| Worst box TC | 38.0 ppm/C | 48.9 ppm/C | 38.0 ppm/C |
+| Meet 30 ppm/C | 100 % | 100 % | 100 % |
+| Mean box TC | 4.2 ppm/C | 13.8 ppm/C | 3.9 ppm/C |
+| Worst box TC | 9.3 ppm/C | 21.4 ppm/C | 7.8 ppm/C |
+
+The procedure picks the best whole code in 86 % of the samples and gains 9.6 ppm/C on average
+over the zero chord. Before the curvature term 11 % of the samples met 30 ppm/C. In CI the same
+bench runs 20 of these samples (rows model_proc_tc and the stretch row model_yield30).
 
 ## Error budget
 
@@ -300,8 +303,9 @@ most of the core is the trim array, whose 16 um long unit devices are sized for 
   `signoff run signoff/alcvtref.toml` in `.ci/run` on a clean clone of 9d88572 with an empty HOME
   (extracted core, the other blocks as schematics), on this machine on 2026-12-26; doc/plots.py
   read its build/signoff/alcvtref/spec.
-- Yield, plot_yield.png and the error budget: `make yield` and `make budget` on the working tree
-  that became 4e3a128 (300 samples at tt, model), before the curvature term; not made again.
+- Yield and plot_yield.png: `make yield` on 91241e6 (300 samples at tt, model, 298 with figures).
+- The error budget: `make budget` on the working tree that became 4e3a128, before the curvature
+  term; not made again.
 - The gate's mismatch figures: `signoff sim signoff/alcvtref.toml startup --samples 20` on the
   tree that became 108ac77, before the curvature term; not made again.
 - The procedure's target: the bench model at tt, nominal (`make procedure`), 13.45 ppm/C, on the

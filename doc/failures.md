@@ -279,3 +279,5 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     steps and source stepping first did not. The inner nodes of the 4 um units carry almost no
     capacitance. Fix: `.options cshunt=1e-15` (1 fF from every node to ground) in the model's
     block decks, which are DC only; the seven failing samples then ran every code.
+    `make yield` on 91241e6 still lost samples 61 and 265 of 300 the same way; 10 fF per node did
+    not save sample 61. Not solved yet.
