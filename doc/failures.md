@@ -221,9 +221,11 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     inverters, and ngspice's transient operating point, 10 us long by default, ended with the
     buffer's filter half charged, so the first point of each DC sweep (125 C) sat 100 to 150 mV
     low. Nodesets of the gate's nodes, and of every node from a power-up at code 0, did not help at
-    code 31. Fix: `optran 1 1 1 0.2u 100u 0` in signoff/alcvtref.toml's [spice] init: the
-    transient operating point now runs 100 us from the zero state, a power-up that settles the
-    gate and the filter (trim at tt: code 13, 31.3 ppm/C against 31.7 before the gate).
+    code 31. Fix: `optran 1 1 1 0.2u 100u 0`, which benches/measure.py adds to the start-up file
+    of the bench scripts' whole-circuit DC decks (the plain decks xvthn.sp and dv25.sp set it in
+    their control sections, note 52): the transient operating point now runs 100 us from the
+    zero state, a power-up that settles the gate and the filter (trim at tt: code 13, 31.3 ppm/C
+    against 31.7 before the gate).
 45. **Transient runs stopped at the gate's flip** ("Timestep too small", trouble with node
     vdd_ic) at a few corners: tt, -40 C on the 10 us ramp, ff and sf, 125 C in a 10 us power-up
     with 0.5 us steps. Each small change to the circuit or the options moved the failure
