@@ -8,7 +8,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # Cells netlisted one after another (parallel xschem runs can cut a netlist).
 CELLS := core startup v25gen vsum buf ready vtx trim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-SIGNOFF_JOBS ?= $(shell nproc)
+# Three runs a core: signoff shares its jobs out among the planted faults, which run side by side,
+# and at one a core the trim sweep's fault ran its five corners two at a time (1017 s of 2697).
+SIGNOFF_JOBS ?= $(shell echo $$((3 * $$(nproc))))
+YIELD_JOBS ?= $(shell nproc)
 
 .PHONY: all netlist layout extracted rules main test pytest signoff pending trim-sch crossings plots procedure yield budget clean
 all: main
@@ -101,7 +104,7 @@ procedure: netlist layout extracted
 YIELD_SAMPLES ?= 300
 yield: netlist layout extracted
 	@mkdir -p build/yield
-	signoff sim signoff/alcvtref.toml model --corner tt --samples $(YIELD_SAMPLES) -j $(SIGNOFF_JOBS) \
+	signoff sim signoff/alcvtref.toml model --corner tt --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) \
 	  --out build/yield/run > build/yield/run.log 2>&1 || true
 	set -o pipefail; python3 model/yield_report.py build/yield/run/spec/model --csv build/yield/samples.csv \
 	  --terms build/yield/terms.csv | tee build/yield/report.txt

@@ -22,7 +22,7 @@ BOX_SPAN_C = BOX_HI_C - BOX_LO_C
 GRID_5C = tuple(-40.0 + 5.0 * i for i in range(34))     # full sweep, 34 points
 GRID_15C = tuple(-40.0 + 15.0 * i for i in range(12))   # mismatch samples (DR-12), 12 points
 GRID_PROC = (T1, T2)                                    # the procedure's two temperatures
-SAMPLE_REACH = 2        # a mismatch sample sweeps the procedure's code +-2
+SAMPLE_REACH = 1        # a mismatch sample sweeps the procedure's code +-1
 # Every run is simulated on the 5 C grid from hot to cold and then cut to its own grid: ngspice's
 # DC sweep follows the solution in small steps, where one jump of 165 C or a fresh operating point
 # at -40 C can fail to converge.
@@ -73,6 +73,12 @@ TOP_DEFAULT = Path(__file__).resolve().parent.parent / "cells" / "alcvtref.spice
 NGSPICE_TIMEOUT_S = 3600
 END_MARK = "ALCVTREF_END"
 VDD_MARK = "ALCVTREF_VDD"
+# Mismatch draw of a deck: the threshold and mobility draws of vsum's MPF and of the ready gate's
+# last device. ngspice draws every device in netlist order from the seed, so a deck that loads a
+# different circuit or draw moves the last one.
+DRAW_MARK = "ALCVTREF_DRAW"
+DRAW_PROBES = ("@n.xdut.xi.xsum.xmpf.nsg13_hv_pmos[delvto]", "@n.xdut.xi.xsum.xmpf.nsg13_hv_pmos[factuo]",
+               "@n.xdut.xi.xrdy.xmi3n.nsg13_hv_nmos[delvto]", "@n.xdut.xi.xrdy.xmi3n.nsg13_hv_nmos[factuo]")
 
 
 class MeasureError(Exception):
@@ -249,7 +255,7 @@ def residual_tc(sweeps):
 
 
 def sample_codes(code):
-    """The procedure's code +-2, clamped to 0..31."""
+    """The procedure's code +-SAMPLE_REACH, clamped to 0..31."""
     bits(code)
     return list(range(max(0, code - SAMPLE_REACH), min(CODE_MAX, code + SAMPLE_REACH) + 1))
 
@@ -315,16 +321,6 @@ def on_grid(sweep, grid):
         idx.append(hits[0])
     return Sweep(sweep.code, tuple(sweep.temps[i] for i in idx), tuple(sweep.vref[i] for i in idx),
                  tuple(sweep.icore[i] for i in idx), tuple(sweep.pins[i] for i in idx))
-
-
-def same_points(a, b, tol_v=1e-6, tol_rel=1e-6):
-    """Raise unless two sweeps of one code and grid agree (the same circuit and mismatch draw)."""
-    if a.code != b.code or len(a.temps) != len(b.temps):
-        raise MeasureError("repeat of code %d does not match its first run" % a.code)
-    for va, vb, ia, ib in zip(a.vref, b.vref, a.icore, b.icore):
-        if abs(va - vb) > tol_v or abs(ia - ib) > tol_rel * max(abs(ia), abs(ib)):
-            raise MeasureError("code %d: repeat gives VREF %.9g V, %.6g A where the first run "
-                               "gave %.9g V, %.6g A" % (a.code, vb, ib, va, ia))
 
 
 def procedure(sw0, sw31, target_ppm=None):
@@ -397,6 +393,17 @@ def parse_vdd(log):
     return _number(found[0][1], "ngspice log vdd")
 
 
+def parse_draw(log):
+    """The mismatch draw the deck echoed (one line 'ALCVTREF_DRAW' and one number a probe)."""
+    found = [ln.split() for ln in log.splitlines() if ln.startswith(DRAW_MARK)]
+    if len(found) != 1 or len(found[0]) != len(DRAW_PROBES) + 1:
+        raise MeasureError("ngspice log: expected one '%s' line with %d values" % (DRAW_MARK, len(DRAW_PROBES)))
+    draw = tuple(_number(w, "ngspice log draw") for w in found[0][1:])
+    if not all(math.isfinite(d) for d in draw):
+        raise MeasureError("ngspice log: draw %s is not finite" % (draw,))
+    return draw
+
+
 def check_log(log):
     """Raise if ngspice reported an error or did not reach the end of the control block."""
     for ln in log.splitlines():
@@ -466,6 +473,8 @@ def deck_text(title, header, netlist, top, runs, op_options=SOURCE_STEPPING, vec
         "let vddv = @vsup[dc]",
         'echo "%s $&vddv"' % VDD_MARK,
     ]
+    lines += ["let draw%d = %s" % (k, probe) for k, probe in enumerate(DRAW_PROBES)]
+    lines.append('echo "%s %s"' % (DRAW_MARK, " ".join("$&draw%d" % k for k in range(len(DRAW_PROBES)))))
     for run in runs:
         lines.append("* %s: code %d, %s C" % (run.name, run.code, dc_args(run.grid)))
         lines.append("destroy all")
@@ -519,8 +528,8 @@ def run_ngspice(workdir, deck_name, deck):
 
 
 def simulate(env, deck_name, title, runs):
-    """Run the runs in one deck and return ({run name: valid Sweep}, vdd): with source stepping
-    first, and once more with ngspice's whole chain if that deck fails."""
+    """Run the runs in one deck and return ({run name: valid Sweep}, vdd, mismatch draw): with
+    source stepping first, and once more with ngspice's whole chain if that deck fails."""
     names = [r.name for r in runs]
     if len(set(names)) != len(names):
         raise MeasureError("run names repeat: %s" % names)
@@ -544,6 +553,7 @@ def simulate_with(env, deck_name, title, runs, op_options):
     vdd = parse_vdd(log)
     if abs(vdd - env.vdd) > 1e-6:
         raise MeasureError("deck's vdd %g V is not SIGNOFF_VDD %g V" % (vdd, env.vdd))
+    draw = parse_draw(log)
     sweeps = {}
     for r in runs:
         path = env.workdir / (r.name + ".txt")
@@ -554,7 +564,7 @@ def simulate_with(env, deck_name, title, runs, op_options):
         sw = on_grid(sw, r.grid)
         check_sweep(sw, r.grid, vdd, env.corner)
         sweeps[r.name] = sw
-    return sweeps, vdd
+    return sweeps, vdd, draw
 
 
 def procedure_runs():
@@ -563,18 +573,16 @@ def procedure_runs():
 
 
 def run_procedure_then(env, deck_name, title, runs):
-    """The procedure in a first deck, then the procedure again with RUNS(code, zero-chord code) in
-    a second.
-
-    The repeat must give the first deck's points, so both decks are the same circuit and draw.
-    Returns (x*, code, sweeps of the first deck, sweeps of the second).
+    """The procedure in a first deck, then RUNS(code, zero-chord code) in a second, which must load
+    the first deck's circuit and mismatch draw. Returns (x*, code, sweeps of the first deck, sweeps
+    of the second).
     """
-    first, _ = simulate(env, deck_name + "_1", title, procedure_runs())
+    first, _, draw = simulate(env, deck_name + "_1", title, procedure_runs())
     x, code = procedure(first["proc_c00"], first["proc_c31"])
     _, code0 = procedure(first["proc_c00"], first["proc_c31"], 0.0)
-    second, _ = simulate(env, deck_name + "_2", title, procedure_runs() + runs(code, code0))
-    for name in ("proc_c00", "proc_c31"):
-        same_points(first[name], second[name])
+    second, _, draw2 = simulate(env, deck_name + "_2", title, runs(code, code0))
+    if draw2 != draw:
+        raise MeasureError("%s_2 loads the mismatch draw %s where %s_1 had %s" % (deck_name, draw2, deck_name, draw))
     return x, code, first, second
 
 

@@ -10,7 +10,7 @@ TITLE = ("trimsweep: box TC and least-squares slope per trim code, -40..125 C "
 
 def nominal(env):
     runs = [m.Run("sweep_c%02d" % c, c, m.GRID_5C) for c in m.CODES]
-    sweeps, _ = m.simulate(env, "trimsweep", TITLE, runs)
+    sweeps, _, _ = m.simulate(env, "trimsweep", TITLE, runs)
     by_code = {sw.code: sw for sw in sweeps.values()}
     slopes = {c: m.slope_ppm(sw.temps, sw.vref) for c, sw in by_code.items()}
     tcs = {c: m.box_tc_ppm(sw.temps, sw.vref) for c, sw in by_code.items()}

@@ -297,7 +297,7 @@ def write_tables(env, model, circuit):
 
 def circuit_runs(env):
     runs = [m.Run("circuit_c%02d" % c, c, m.GRID_5C) for c in CIRCUIT_CODES]
-    sweeps, _ = m.simulate(env, "model_circuit", TITLE + ": whole circuit", runs)
+    sweeps, _, _ = m.simulate(env, "model_circuit", TITLE + ": whole circuit", runs)
     return {sw.code: sw for sw in sweeps.values()}
 
 

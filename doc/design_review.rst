@@ -94,7 +94,8 @@ Plan review
    * - DR-12 sampled trim sweep breaks CI time
      - 114,000 whole-circuit points for one bench
      - low
-     - samples run the procedure's code +-2 at 15 C steps
+     - samples run the procedure's code +-2 at 15 C steps; since cut to +-1, and the second deck no
+       longer repeats the procedure's two sweeps (it checks the mismatch draw instead)
      - ``.ci/run`` on a clean clone of 6e13bdb with an empty HOME: 1819 s on 8 cores, the alcvtref
        rows 1075 s and its six faults 690 s, just over the 30 minutes aimed at
    * - DR-13 slew and current

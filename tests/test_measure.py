@@ -17,6 +17,8 @@ import measure as m
 ROOT = Path(__file__).resolve().parent.parent
 STUB = ROOT / "tests" / "cases" / "stub_alcvtref.spice"
 VDD = 3.3
+DRAW = (0.00184509, 1.00182, -0.000731, 0.998)
+DRAW_LINE = "ALCVTREF_DRAW %s\n" % " ".join("%g" % d for d in DRAW)
 WINDOW_INC = ROOT / "benches" / "icore_window.inc"
 
 # The typical core current of benches/icore_window.inc, typed in: (C, A), straight between, flat beyond.
@@ -194,10 +196,10 @@ def test_residual_tc_refuses_garbled_sweeps(how):
 
 
 def test_sample_codes_clamp():
-    """The procedure's code +-2 is clamped to 0..31."""
-    assert m.sample_codes(13) == [11, 12, 13, 14, 15]
-    assert m.sample_codes(1) == [0, 1, 2, 3]
-    assert m.sample_codes(31) == [29, 30, 31]
+    """The procedure's code +-1 is clamped to 0..31."""
+    assert m.sample_codes(13) == [12, 13, 14]
+    assert m.sample_codes(0) == [0, 1]
+    assert m.sample_codes(31) == [30, 31]
 
 
 def test_procedure_from_two_temperature_sweeps():
@@ -358,12 +360,15 @@ def test_bityp_line_gives_the_points():
     assert lower(27.0) == pytest.approx(m.icore_typ_a("tt", 27.0), rel=1e-9)
 
 
-def test_repeat_must_match_first_run():
-    """A repeated procedure point 2 uV away (another circuit or draw) fails; an equal one passes."""
-    a = make_sweep(0, m.GRID_PROC, [0.96, 0.98])
-    m.same_points(a, a)
-    with pytest.raises(m.MeasureError):
-        m.same_points(a, make_sweep(0, m.GRID_PROC, [0.96, 0.98 + 2e-6]))
+def test_draw_read_from_log():
+    """The echoed draw gives its four numbers; a missing, short, doubled or garbled line fails."""
+    good = "ALCVTREF_VDD 3.3\nALCVTREF_DRAW 0.00184509 1.00182 -0.000731 0.998\n"
+    assert m.parse_draw(good) == (0.00184509, 1.00182, -0.000731, 0.998)
+    for bad in (good.replace("ALCVTREF_DRAW", "X"), good.replace(" 0.998", ""),
+                good + "ALCVTREF_DRAW 0 1 0 1\n", good.replace("0.998", "$&draw3"),
+                good.replace("0.998", "nan")):
+        with pytest.raises(m.MeasureError):
+            m.parse_draw(bad)
 
 
 # ---- Parsing ngspice's output ---------------------------------------------------------------
@@ -464,7 +469,7 @@ def test_simulate_fails_when_a_code_has_no_points(tmp_path, monkeypatch):
 
     def fake_ngspice(workdir, name, deck):
         (workdir / "proc_c00.txt").write_text(wrdata_text(sw))
-        return "ALCVTREF_VDD 3.3\nALCVTREF_END\n"
+        return "ALCVTREF_VDD 3.3\n" + DRAW_LINE + "ALCVTREF_END\n"
     monkeypatch.setattr(m, "run_ngspice", fake_ngspice)
     (tmp_path / "proc_c31.txt").write_text(wrdata_text(make_sweep(31, m.GRID_5C, line(40, 0.95))))
     with pytest.raises(m.MeasureError, match="proc_c31.txt: ngspice wrote no points"):
@@ -490,7 +495,7 @@ def fake_ngspice_failing_source_stepping(calls):
             return "ALCVTREF_VDD 3.3\nError: Transient op failed, timestep too small\n"
         for code, v in ((0, line(20, 0.97)), (31, line(40, 0.95))):
             (workdir / ("proc_c%02d.txt" % code)).write_text(wrdata_text(make_sweep(code, m.GRID_5C, v)))
-        return "ALCVTREF_VDD 3.3\nALCVTREF_END\n"
+        return "ALCVTREF_VDD 3.3\n" + DRAW_LINE + "ALCVTREF_END\n"
     return run
 
 
@@ -499,9 +504,9 @@ def test_simulate_runs_the_plain_deck_when_source_stepping_fails(tmp_path, monke
     chain, saying so; their points are the result."""
     calls = []
     monkeypatch.setattr(m, "run_ngspice", fake_ngspice_failing_source_stepping(calls))
-    sweeps, vdd = m.simulate(fake_env(tmp_path), "t", "t", m.procedure_runs())
+    sweeps, vdd, draw = m.simulate(fake_env(tmp_path), "t", "t", m.procedure_runs())
     assert calls == [True, False]
-    assert sorted(sweeps) == ["proc_c00", "proc_c31"] and vdd == VDD
+    assert sorted(sweeps) == ["proc_c00", "proc_c31"] and vdd == VDD and draw == DRAW
     assert "source stepping" in capsys.readouterr().err
 
 
@@ -514,23 +519,29 @@ def test_simulate_fails_when_both_decks_fail(tmp_path, monkeypatch):
     assert len(calls) == 2
 
 
-def test_second_deck_must_repeat_the_procedure(tmp_path, monkeypatch):
-    """A second deck whose code-31 points differ by 10 uV from the first deck's fails."""
+def test_second_deck_must_load_the_first_draw(tmp_path, monkeypatch):
+    """A second deck with another mismatch draw fails; with the first deck's draw it gives the
+    procedure's code, and it runs only the sweeps asked for."""
     b = 2e-4
 
-    def proc(c, dv=0.0):
-        return make_sweep(c, m.GRID_PROC, [1 + b * (m.production.ratio(c) - m.production.ratio(20.2)) * (t - 27) + dv
+    def proc(c):
+        return make_sweep(c, m.GRID_PROC, [1 + b * (m.production.ratio(c) - m.production.ratio(20.2)) * (t - 27)
                                            for t in m.GRID_PROC])
-    decks = {"t_1": {"proc_c00": proc(0), "proc_c31": proc(31)},
-             "t_2": {"proc_c00": proc(0), "proc_c31": proc(31, 1e-5),
-                     "sweep_c20": make_sweep(20, m.GRID_5C, line(5, 1.0))}}
-    monkeypatch.setattr(m, "simulate", lambda env, name, title, runs: (decks[name], VDD))
+    decks = {"t_1": ({"proc_c00": proc(0), "proc_c31": proc(31)}, DRAW),
+             "t_2": ({"sweep_c20": make_sweep(20, m.GRID_5C, line(5, 1.0))}, DRAW[:3] + (0.999,))}
+    asked = []
+
+    def fake_simulate(env, name, title, runs):
+        asked.append([r.name for r in runs])
+        return decks[name][0], VDD, decks[name][1]
+    monkeypatch.setattr(m, "simulate", fake_simulate)
     monkeypatch.setattr(m.production, "TARGET_PPM", 0.0)
     runs = lambda c, c0: [m.Run("sweep_c%02d" % c, c, m.GRID_5C)]  # noqa: E731
-    with pytest.raises(m.MeasureError, match="repeat"):
+    with pytest.raises(m.MeasureError, match="draw"):
         m.run_procedure_then(fake_env(tmp_path), "t", "t", runs)
-    decks["t_2"]["proc_c31"] = proc(31)
+    decks["t_2"] = (decks["t_2"][0], DRAW)
     assert m.run_procedure_then(fake_env(tmp_path), "t", "t", runs)[:2] == (pytest.approx(20.2), 20)
+    assert asked[-1] == ["sweep_c20"]
 
 
 def test_dc_args_sweep_from_hot_to_cold():
@@ -691,13 +702,13 @@ def test_trimsweep_nominal_on_stub(tmp_path):
 
 
 def test_trimsweep_sample_on_stub(tmp_path):
-    """trimsweep with seed 7 and mismatch models: best of the procedure's code +-2 and the zero-chord
+    """trimsweep with seed 7 and mismatch models: best of the procedure's code +-1 and the zero-chord
     code on the 15 C grid, and the box TC at both codes."""
     rc, f, out = run_bench(tmp_path, "trimsweep.py", seed="7")
     assert rc == 0, out
     assert set(f) == {"best_tc_ppm", "best_code", "proc_code", "proc_tc_ppm", "chord0_code", "chord0_tc_ppm"}
     code = round(stub_procedure_x(m.production.TARGET_PPM))
-    codes = set(range(code - 2, code + 3)) | {13}
+    codes = set(range(code - 1, code + 2)) | {13}
     tcs = {c: ref_box(m.GRID_15C, c) for c in codes}
     assert f["best_code"] == min(tcs, key=tcs.get) == 13
     assert f["best_tc_ppm"] == pytest.approx(tcs[13], rel=1e-5)

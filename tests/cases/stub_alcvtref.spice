@@ -1,6 +1,7 @@
 * stub_alcvtref: stand-in for cells/alcvtref.spice in the trim benches' own tests; not the IP.
 * Same ports and the same instance paths as the top: the core-current probe at
-* xi.xsum.xmpf (vsum's copy of the extractor's PB current), and xi.xbuf with nodes x and d (the bench deck's .nodeset). The trim
+* xi.xsum.xmpf (vsum's copy of the extractor's PB current), xi.xrdy.xmi3n (with xmpf, the devices whose
+* mismatch draw a deck echoes), and xi.xbuf with nodes x and d (the bench deck's .nodeset). The trim
 * code is read from the T pins (bit 1 above vdd/2), and
 *   Vref = 0.97 * (1 + 1e-6 * 2000 * (r(code) - r(13.4)) * (T - 27)) + 5e-7 * (T - 42.5)^2,
 *   r(x) = (236 + 3 x) / (262 + x)  (A = 236, B = 262, P = 3, Q = 1, as in cells/trim_gen.py)
@@ -17,9 +18,13 @@ xmpf d1 d1 VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1   ; diode at the typical curr
 Rx x VSS 1meg   ; node x of the deck's .nodeset
 Rd d VSS 1meg   ; node d of the deck's .nodeset
 .ends stub_buf
+.subckt stub_ready VDD VSS
+xmi3n VSS VSS VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1   ; off: a draw probe only
+.ends stub_ready
 .subckt stub_open VDD VSS VREF T4 T3 T2 T1 T0
 xsum VDD VSS stub_sum
 xbuf VDD VSS stub_buf
+xrdy VDD VSS stub_ready
 Bcode code VSS V = 16*u(v(T4,VSS)-v(VDD,VSS)/2) + 8*u(v(T3,VSS)-v(VDD,VSS)/2)
 + + 4*u(v(T2,VSS)-v(VDD,VSS)/2) + 2*u(v(T1,VSS)-v(VDD,VSS)/2) + u(v(T0,VSS)-v(VDD,VSS)/2)
 Bvref VREF VSS V = 0.97*(1 + 2e-3*((236 + 3*v(code,VSS))/(262 + v(code,VSS)) - 276.2/275.4)*(temper - 27))

@@ -283,3 +283,15 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     block decks, which are DC only; the seven failing samples then ran every code.
     `make yield` on 91241e6 still lost samples 61 and 265 of 300 the same way; 10 fF per node did
     not save sample 61. Not solved yet.
+54. **CI took 2622 to 2697 s against the 30 minutes aimed at.** The trim sweep was 7800 of the
+    13,200 CPU seconds of the alcvtref rows: every mismatch sample ran nine temperature sweeps,
+    the procedure's two, the same two again in the second deck (to show it loaded the same draw)
+    and the code +-2. Each sweep costs one operating point of about 5 s, 4 s of which is
+    ngspice's source stepping failing before the 100 us transient (note 44); the points cost
+    next to nothing. A shorter transient, source stepping off, a supply ramp in the transient
+    and nodesets from an earlier solution all landed the whole circuit 24 uV to 2 mV elsewhere,
+    or failed at some codes, so the operating point stays as it is. The faults then took 1017 s,
+    because signoff runs them side by side with its jobs shared out, and the trim sweep's fault
+    ran its five corners two at a time. Fix: a sample sweeps the code +-1; the second deck checks
+    the mismatch draw (the threshold and mobility draws of two devices, echoed by ngspice)
+    instead of repeating the procedure; `make test` runs signoff with three jobs a core.
