@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # Cells netlisted one after another (parallel xschem runs can cut a netlist).
-CELLS := core startup v25gen vsum buf ready vtx trim
+CELLS := core startup v25gen vsum buf ready vtx trim tsd_ladder tsd_comp tsd_filt
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 # Three runs a core: signoff shares its jobs out among the planted faults, which run side by side,
 # and at one a core the trim sweep's fault ran its five corners two at a time (1017 s of 2697).
@@ -54,9 +54,11 @@ rules: build/layout/core.gds
 	python3 rules/lu_b.py $< core
 	python3 rules/metal_space.py $< core
 
-# The trim array is typed out by its generator; the committed cells/trim.sch is its output.
+# The trim array and the shutdown ladder are typed out by their generators; the committed
+# cells/trim.sch and cells/tsd_ladder.sch are their output.
 trim-sch:
 	python3 cells/trim_gen.py
+	python3 cells/tsd_ladder_gen.py
 
 # Main job: the production trim procedure at tt, then Vref from -40 to 125 C at its code.
 main: netlist layout extracted

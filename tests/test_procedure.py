@@ -90,3 +90,40 @@ def test_unusable_readings_raise(bad):
 def test_garbled_target_raises():
     with pytest.raises(pr.ProcedureError):
         pr.code_from_readings(*readings(13.4), target_ppm=math.inf)
+
+
+# ---- thermal-shutdown calibration ----------------------------------------------------------
+
+def tsd_readings(x_t1=0.60, x_t2=0.40, v25_t1=0.20, v25_t2=0.40):
+    """VREF = X + r(code) V25 at codes 0 and 31, T1 and T2."""
+    return (x_t1 + pr.ratio(0) * v25_t1, x_t2 + pr.ratio(0) * v25_t2,
+            x_t1 + pr.ratio(31) * v25_t1, x_t2 + pr.ratio(31) * v25_t2)
+
+
+def test_x_of_readings_gives_back_x_and_v25():
+    assert pr.x_of_readings(*tsd_readings()) == pytest.approx((0.60, 0.40, 0.40), abs=1e-12)
+
+
+def test_tsd_code_known_answer():
+    """X falls 200 mV over 165 C; at code 16 VREF(T2) = 0.4 + 0.4 r(16) and a code is 1/517 of it.
+    The wanted 140 C is 15 C above T2: 15 x (0.2 / 165) x ratio / step codes above the flip's half step."""
+    step = (0.40 + pr.ratio(16) * 0.40) / pr.TSD_UNITS
+    per_c = (0.20 / 165) * pr.TSD_SLOPE_RATIO / step
+    x, code = pr.tsd_code(20, 16, *tsd_readings())
+    assert x == pytest.approx(20.5 + 15 * per_c, rel=1e-9)
+    assert code == math.floor(x + 0.5)
+    # a trip at T2 itself is the flip's half step; a steeper X adds more codes
+    assert pr.tsd_code(20, 16, *tsd_readings(), trip_c=pr.T2)[0] == pytest.approx(20.5)
+    assert pr.tsd_code(20, 16, *tsd_readings(x_t1=0.80))[0] > x
+
+
+def test_tsd_code_clamps_and_refuses_bad_input():
+    assert pr.tsd_code(63, 16, *tsd_readings())[1] == 63
+    assert pr.tsd_code(0, 16, *tsd_readings(), trip_c=60.0)[1] == 0
+    for flip, slope in ((-1, 16), (64, 16), (20, 32), (20.5, 16)):
+        with pytest.raises(pr.ProcedureError):
+            pr.tsd_code(flip, slope, *tsd_readings())
+    with pytest.raises(pr.ProcedureError):
+        pr.tsd_code(20, 16, *tsd_readings(x_t1=0.30))        # X rising with temperature
+    with pytest.raises(pr.ProcedureError):
+        pr.tsd_code(20, 16, float("nan"), *tsd_readings()[1:])

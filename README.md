@@ -5,6 +5,9 @@ threshold-voltage summation reference after "Exploiting the Vth behavior to desi
 References and Temperature Sensors" (Amaral, Siqueira Dias, Bueno de Moraes), sections II and III.
 Only sg13_hv MOS devices, rppd and rhigh resistors and cap_cmim capacitors; 3.0–3.6 V, −40–125 C. Its TC is
 slope-trimmed by a static 5-bit code (pins T4..T0) and its output is buffered into 10–100 pF.
+It also gives a thermal-shutdown output: OT rises when the die passes a trip set by the static
+6-bit code TS5..TS0 (calibrated to 140 C at the hot insertion) and falls about 16 C below it;
+TSEN turns the sense off.
 
     VDD ──┬──────────┬───────────────┬──────────────┬──────────────┐
           │          │               │              │              │
@@ -15,6 +18,10 @@ slope-trimmed by a static 5-bit code (pins T4..T0) and its output is buffered in
         SEN     └─────────┘                  T4..T0 ▲             └────────────┘
      core = vtx + trim (cells/core.sch), drawn by layout/core.py and simulated extracted;
      ready (replica of vsum's gate chain) holds buf off, VREF at VSS, until the chain has headroom
+
+     VREF ──▶ tsd_ladder (TS5..TS0, TSEN) ──TAP──▶ tsd_comp ◀── X
+                   ▲                                  │ RAW
+                   └──── OT ◀── tsd_filt (RC, Schmitt) ◀┘   held by HOLD and TSEN
 
 - `vtx` sets VTHN, a copy of Vthn, with a self-biased loop (stack M1B, M2B; follower M1A at
   1/5.33 of their W/L; M1VTH with rhigh source degeneration).
@@ -31,10 +38,20 @@ slope-trimmed by a static 5-bit code (pins T4..T0) and its output is buffered in
   replica of vsum's gate chain into X (with a quarter of MPCT) carries 76 % of a saturated copy,
   plus a small share of the core current; then the buffer follows the filter up to VREFC. It has
   no hysteresis.
+- `tsd_ladder` divides VREF in a string of 517 rhigh units (2.6 Mohm, 0.3 uA); each TS bit and OT
+  short one of two equal segments above or below TAP, so the string's total never changes. A code
+  step lowers TAP by VREF/517 (1.5 mV, about 1.4 C); OT raises it by 11 units (the hysteresis),
+  RAW by one (the comparator's own). TSEN opens the string slowly (a 17 nA Miller ramp, about
+  40 us), so VREF does not see a load step.
+- `tsd_comp` compares X with TAP (PMOS pair, about 0.7 uA at most); RAW rises when X falls below
+  TAP, that is when V25 = VREF − X passes (1 − m) VREF.
+- `tsd_filt` passes RAW through a 2 Mohm, 10 pF filter into an HV Schmitt trigger and an inverter,
+  whose output is OT. It holds the filter discharged while HOLD is high or TSEN low and for about
+  50 us after, so OT never rises in a power-up.
 
-There is no logic: the trim code is a static pin set, and its complements are made by HV inverters
-inside `trim`. The specification's logic checks (self-checking bench, reset test, OpenROAD flow, a
-logic fault) therefore have nothing to judge.
+There is no logic: the trim codes are static pin sets, and their complements are made by HV
+inverters inside `trim` and `tsd_ladder`. The specification's logic checks (self-checking bench,
+reset test, OpenROAD flow, a logic fault) therefore have nothing to judge.
 
 ## Results
 

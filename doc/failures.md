@@ -295,3 +295,23 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     ran its five corners two at a time. Fix: a sample sweeps the code +-1; the second deck checks
     the mismatch draw (the threshold and mobility draws of two devices, echoed by ngspice)
     instead of repeating the procedure; `make test` runs signoff with three jobs a core.
+55. **The shutdown ladder made of one unit resistor was 592 rhigh instances (1800 nodes).** Every
+    whole-circuit bench simulates the ladder, and one ladder bench run took 14 s instead of 3 s.
+    The kit's rhigh model gives a long resistor and the unit the same temperature coefficient
+    (R(66 um) / 20 R(3.3 um) constant to 11 digits from -40 to 160 C), so each segment is now one
+    device whose length makes exactly its units, end resistance included, and each switched
+    segment is longer by its switch's on-resistance: 22 resistors, m0 and m63 within 0.01 LSB of
+    the count ratios at tt, 27 C.
+56. **The shutdown comparator drew 1.06 uA at ff and fs** (tail and second stage, each a PB copy
+    at half the unit's W/L). Fix: three 2u/4u in series for each (a third of the unit), 0.52 to
+    0.71 uA over the corners, under the 1 uA budget.
+57. **The trip sweep stopped at sf, 139.4 C**: at the trip the comparator, the Schmitt trigger and
+    the tap all switch between two DC points, Newton ran out of its 50 iterations, and ngspice's
+    transient operating point at that temperature failed. Fix: `.options itl2=500` in the sense's
+    decks.
+58. **The calibration found the flip two codes late at sf and in some mismatch samples (trip 3.3
+    to 4.1 C early).** Between two codes the comparator's output sat at 1.5 V while the filter
+    node behind 2 Mohm read 1.0 V, with no DC path between them: the sweep's DC points had kept
+    the filter and its release delay where ngspice's 100 us transient operating point left them,
+    still charging. An operating point at the same code with 500 us of transient gives OT high.
+    Fix: the sense's decks run the transient operating point for 500 us.
