@@ -97,7 +97,9 @@ Plan review
      - samples run the procedure's code +-2 at 15 C steps; since cut to +-1, and the second deck no
        longer repeats the procedure's two sweeps (it checks the mismatch draw instead)
      - ``.ci/run`` on a clean clone of 6e13bdb with an empty HOME: 1819 s on 8 cores, the alcvtref
-       rows 1075 s and its six faults 690 s, just over the 30 minutes aimed at
+       rows 1075 s and its six faults 690 s, just over the 30 minutes aimed at; on 9d7cc3c, with
+       the curvature term, ready gate and series-unit core since added, 2427 s (rows 1742 s,
+       faults 613 s), over it
    * - DR-13 slew and current
      - at the low bias end stage 2 slews at 0.06 V/us
      - medium

@@ -123,12 +123,14 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
-installs what it uses and calls `make test`. On a clean clone of 9d88572 with an empty HOME,
-`.ci/run` took 2622 s on 8 cores and exited 0: alcvtref SIGNOFF PASS (36 of 36 rows, its six
+installs what it uses and calls `make test`. On a clean clone of 9d7cc3c with an empty HOME,
+`.ci/run` took 2427 s on 8 cores and exited 0: alcvtref SIGNOFF PASS (36 of 36 rows, its six
 faults caught) and alcvtref_core SIGNOFF PASS, pytest 366 passed (this machine, 2026-12-26).
-That is 44 minutes, over the 30 minutes aimed at: the alcvtref rows took 1505 s (the trim sweep's
-100 mismatch samples about half of the CPU time, the model's 20 samples a fifth) and the faults
-1052 s, the longest being trim_bit_swapped, which runs the whole trim sweep again. signoff/pending
+That is 40 minutes, still over the 30 minutes aimed at: the alcvtref rows took 1742 s and the
+faults 613 s. Nearly every run's time is whole-circuit operating points, about 5 s each (ngspice's
+source stepping fails on the self-biased core and a 100 us transient finds the point), and the
+trim sweep alone needs 160 of them at the nominal corners and five for each of its 100 mismatch
+samples (failures.md 54). signoff/pending
 holds two parts that are not rows (the 4:1 extractor ratio, which signoff's LVS can't compare,
 and the thermal sense, not built). `signoff run --release` was not run on this version.
 

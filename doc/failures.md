@@ -294,4 +294,7 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     because signoff runs them side by side with its jobs shared out, and the trim sweep's fault
     ran its five corners two at a time. Fix: a sample sweeps the code +-1; the second deck checks
     the mismatch draw (the threshold and mobility draws of two devices, echoed by ngspice)
-    instead of repeating the procedure; `make test` runs signoff with three jobs a core.
+    instead of repeating the procedure; `make test` runs signoff with three jobs a core. The
+    clean-clone CI of 9d7cc3c then took 2427 s: the faults 613 s, but the rows 1742 s, longer than
+    at one job a core (1680 s before the cut), so the sweep's saving went to the crowded cores and
+    to the model bench, whose long runs start last. Still over 30 minutes; not solved.
