@@ -296,5 +296,6 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     the mismatch draw (the threshold and mobility draws of two devices, echoed by ngspice)
     instead of repeating the procedure; `make test` runs signoff with three jobs a core. The
     clean-clone CI of 9d7cc3c then took 2427 s: the faults 613 s, but the rows 1742 s, longer than
-    at one job a core (1680 s before the cut), so the sweep's saving went to the crowded cores and
-    to the model bench, whose long runs start last. Still over 30 minutes; not solved.
+    the 1680 s at one job a core before the cut. signoff starts the benches in the order of their
+    rows, and the model bench's 25 runs, about 100 to 190 s of CPU each, started 989 s in, on
+    cores three times oversubscribed. Still over 30 minutes; not solved.
