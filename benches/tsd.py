@@ -10,10 +10,10 @@ TITLE = ("tsd: thermal-shutdown trip after the calibration at the hot insertion,
 production = m.production
 TS_PINS = m.TSD_PORTS[:6]
 HOT_C = production.T2
-TRIP_STEP_C = 0.2           # DC sweep step across the trip
-BELOW_C = 25.0              # up-sweep starts this far below the wanted trip, past the hysteresis
-ABOVE_C = 15.0
-# A sweep must reach its starting state within 3 C of its first point, ngspice's transient
+TRIP_STEP_C = 0.25          # DC sweep step across the trip
+BELOW_C = 22.0              # up-sweep starts this far below the wanted trip, past the release
+ABOVE_C = 12.0
+# A sweep must reach its starting state within 15 points of its first, ngspice's transient
 # operating point (100 us of power-up left OT low at 152 C, tt, and the DC points held it).
 SETTLE_POINTS = 15
 # Largest transient step; a run that stops on a too-small step (ff, the 1 ms ramp at 130 C, near

@@ -459,6 +459,64 @@ of those apart; the rise was not traced further.
      - MSH at W/L 1/4 (2/8 um) with MPCT at 1/10 instead of 1/12 (doc/attempts/x_vthn_4.md)
      - rows x_vthn and x_vthn_code (signoff run)
 
+Second version: the thermal-shutdown sense
+------------------------------------------
+
+DV-3 and DV-4 come from the review of the second-version plan. The runs are bench tsd (benches/
+tsd.py), ``signoff sim signoff/alcvtref.toml tsd`` at the five corners and over 20 mismatch samples
+at tt, on the tree that became this version (the sense's cells as schematics, the core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, result
+   * - DV-3 a large hysteresis ahead of the filter latches one glitch for good
+     - 125 C with the code set for 135 C leaves 8.7 mV of margin; a 14 mV VREF overshoot or 0.97 mV
+       of supply noise on VREF at 1 C inside the trip flips the comparator, the 13 mV tap step then
+       holds it (figures of the review, not run here)
+     - high
+     - the comparator's own hysteresis is one string unit (1.5 mV), driven by its output RAW; RAW
+       goes through a 2 Mohm, 10 pF filter into the Schmitt trigger, and OT, not RAW, moves the tap
+       by 11 units; the filter is held while HOLD is high or TSEN low and for about 50 us after.
+       Every device is sg13_hv, rhigh, rppd or cap_cmim on VDD alone
+     - rows tsd_once (one rising edge 1 C past the trip with 10 mV of seeded supply noise),
+       tsd_once_inside (none 1 C inside) and tsd_powerup (OT at most 1.3 mV through both ramps,
+       10 C below the trip), every corner, met
+   * - DV-4 the trip calibration's budget counts half a step where the procedure has two
+     - a 2.6 mV step is 2.8 to 3.2 C; the flip code anywhere within one step and the added count
+       rounded by half a step give 3.2 C from quantisation, plus 2 C of slope spread and 0.7 C of
+       VREF's slope above 125 C: 4.3 to 5.9 C against 4 C (figures of the review)
+     - high
+     - six bits of 1.5 mV (about 1.4 C); the part sits half a step above its flip code, and the
+       added count uses the part's own X slope from the slope trim's readings, times the typical
+       ratio of the slope at the trip to the readings' chord (0.85). The model's error budget is
+       not written yet (signoff/pending, tsd-model)
+     - rows tsd_trip_err (five corners) and tsd_trip_err_mc (20 samples at tt); see the datasheet
+   * - the readings' X is not the node X
+     - X = VREF(0) - r(0) V25 from the readings falls 1.30 mV/K at tt, the node 1.10 mV/K near 135 C,
+       because V25 is not proportional to r; with the readings' chord alone the first trip landed
+       at 144.5 C, tt
+     - medium
+     - TSD_SLOPE_RATIO 0.85 in the procedure, from the tt run
+     - bench tsd at tt: 140.5 C after the change
+   * - DC points hold slow nodes where the operating point left them
+     - at sf the calibration's flip came two codes late (trip 3.3 C early; 4.1 C in one sample):
+       RAW at 1.5 V, the filter node at 1.0 V with no DC path between them, the release delay
+       still charging (failures.md 58)
+     - high
+     - the sense's decks run ngspice's transient operating point for 500 us instead of 100 us
+     - bench tsd at the five corners: 0.1 to 1.1 C
+   * - the comparator over its current budget
+     - 1.06 uA at ff and fs with the tail and the second stage at half the PB unit's W/L
+     - medium
+     - a third of the unit's W/L, three 2u/4u in series (failures.md 56)
+     - row tsd_comp_current: 0.49 to 0.71 uA
+
 Changes to the plan, with their reasons
 ---------------------------------------
 
@@ -530,3 +588,9 @@ Changes to the plan, with their reasons
   dip is, in VREFC (failures.md 47).
 - **benches/measure.py**: ngspice's transient operating point runs 100 us for the whole-circuit
   DC decks (failures.md 44); the AC benches take theirs from a power-up (op_tran_mv).
+- **thermal-shutdown sense** (second version): the trip is 140 C and the hysteresis 11 string units
+  (about 16 C). The ladder is one string of 517 rhigh units with complementary segment pairs, so
+  its current never changes, and each segment is one device whose length makes its units
+  (failures.md 55); the comparator's own hysteresis is a one-unit pair driven by RAW rather than
+  positive feedback in the comparator. The calibration scales the readings' X slope by a typical
+  ratio (0.85), because the readings' X is not the node X.

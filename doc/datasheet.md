@@ -30,6 +30,9 @@ spread with process and mismatch (below). VREF is about 0.77 V at code 16, tt, 2
 | VSS | ground | substrate and ground |
 | VREF | output | reference, 10 to 100 pF to VSS |
 | T4..T0 | input | trim code, MSB first; static levels at VDD or VSS, complements made inside |
+| TS5..TS0 | input | thermal-shutdown trip code, MSB first; static, VDD or VSS |
+| TSEN | input | thermal-shutdown sense on (VDD) or off (VSS); static |
+| OT | output | over-temperature, VDD level; high from the trip until the die cools below the release |
 
 ## Operating range
 
@@ -279,6 +282,67 @@ resistors do make noise in ngspice (a lone rppd and rhigh match 4kTR, tests/test
 here they carry 0.01 % of the 0.1 to 10 Hz power. The specification has no noise row; 58 uV rms
 is about 75 ppm of VREF, so a user that needs less must filter VREF or the mirrors must be made
 larger.
+
+## Thermal shutdown
+
+V25 = VREF - X rises with temperature while VREF stays flat, so X falls about 1.1 mV/K near
+140 C. The sense compares X with a tap of a resistor string on VREF: the comparator's output RAW
+rises when X falls below the tap, and passes through a 2 Mohm, 10 pF filter into a Schmitt
+trigger whose output is OT. OT raises the tap by 11 string units (about 16 C), so OT falls only
+once the die has cooled by the hysteresis. RAW itself raises the tap by one unit (1.5 mV), the
+comparator's own hysteresis against chatter. A disturbance on RAW shorter than about 20 us does
+not set OT. While HOLD is high (the reference not ready) or TSEN is low, and for about 50 us after,
+the filter is held discharged and OT is low. Every device is sg13_hv, rhigh, rppd or cap_cmim on
+VDD alone: no second supply, no clock.
+
+The string is 517 units of rhigh from VREF to VSS (2.6 Mohm, 0.3 uA at tt). Each TS bit and OT
+short one of two equal segments, one above and one below the tap, so the string's current never
+changes when they switch. A code step lowers the tap by VREF/517, 1.5 mV, which moves the trip by
+about 1.4 C; a higher code trips hotter. TSEN low opens the string with a slow ramp (about 40 us),
+so VREF sees no load step.
+
+**Calibration.** At the hot insertion (125 C), after the slope code is set and with TSEN high,
+the tester steps TS down from 63, allowing 200 us for OT after each step, and notes the first code
+at which OT rises (the flip code). The trip code is then
+
+    TS = round(flip + 0.5 + (140 C - 125 C) * 0.85 * |s_X| * 517 / VREF(125 C))
+
+where s_X is the chord slope of X from the slope trim's four readings (X = VREF(0) - r(0) V25, V25
+= (VREF(31) - VREF(0)) / (r(31) - r(0)) at each temperature) and VREF(125 C) is the output at the
+slope code. The readings' X is VREF's intercept at r = 0, not the node X: V25 is not proportional
+to r, so it falls about 1.3 mV/K where the node falls 1.1 mV/K; the factor 0.85 is the ratio at tt
+(model/procedure.py, tsd_code). The half code places the part's own 125 C crossing in the middle of
+the flip code's step.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| tsd_trip_err: trip after calibration, against 140 C | <= 4 C (goal 2) | TRIPERR | five corners |
+| tsd_trip_err_mc: the same over 20 mismatch samples | <= 4 C | TRIPMC | tt |
+| tsd_hyst: rising trip less falling trip | 10 to 20 C | 15.8 to 17.0 C | five corners |
+| tsd_once: 1 C past the trip, 10 mV of supply noise | OT rises once | 1 edge | five corners |
+| tsd_once_inside: 1 C inside the trip, same noise | never rises | 0 edges | five corners |
+| tsd_kick: VREF when OT rises (noise included) | <= 1 mV | 0.05 to 0.15 mV | five corners |
+| tsd_powerup: OT through 10 us and 1 ms ramps, 10 C below the trip | <= 0.5 V | 1.3 mV | five corners |
+| tsd_enable: VREF when TSEN turns on and off, 10 C past the trip | <= 1 mV | 0.46 to 0.58 mV | five corners |
+| tsd_enable_off: OT while TSEN is low, 10 C past the trip | <= 0.5 V | 0.9 mV | five corners |
+| tsd_comp_current: comparator | <= 1 uA | 0.49 to 0.71 uA | five corners, 118 to 152 C |
+| tsd_ladder_current: string, from VREF | <= 1 uA | 0.33 to 0.52 uA | five corners, 118 to 152 C |
+
+The flip code at 125 C is 17 (ss) to 31 (ff) at the five corners, so the untrimmed trip spreads
+over about 20 C with process; the calibration takes it out. The supply current at tt, 27 C, is
+31.9 uA with the sense on.
+
+The trip and the release come from DC temperature sweeps (up from 118 C, down from 152 C, 0.25 C a
+step), the filter's behaviour from transients at fixed temperatures: ngspice holds temperature
+constant within a transient. The HV MOS model cards state a valid range of length and width only,
+and were measured at 27 C; the specification's range ends at 125 C. Every trip figure above 125 C
+(the wanted 140 C, and every code above the flip code) is the kit's model taken past the
+temperature range that the specification covers, and is marked so. The release at 140 C's code
+(122 to 125 C) lies inside it.
+
+Not done yet: the model does not carry the sense (its trip against code and corner, the
+calibration and a 300-sample yield of the trip error), and no error budget of the calibration is
+written; the accuracy above is from the transistor runs alone. The sense's cells are not drawn.
 
 ## Area
 
