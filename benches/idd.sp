@@ -5,16 +5,7 @@
 .include icore_window.inc
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Rsup vdd vdd_ic 1
-X1 vdd_ic 0 vref t4 t3 t2 t1 t0 ts5 ts4 ts3 ts2 ts1 ts0 tsen ot alcvtref
-* thermal-shutdown pins: code 63 (the hottest trip) and the sense on, as the product runs
-Rts5 vdd_ic ts5 10k
-Rts4 vdd_ic ts4 10k
-Rts3 vdd_ic ts3 10k
-Rts2 vdd_ic ts2 10k
-Rts1 vdd_ic ts1 10k
-Rts0 vdd_ic ts0 10k
-Rtsen vdd_ic tsen 10k
-Cot ot 0 1p
+X1 vdd_ic 0 vref t4 t3 t2 t1 t0 alcvtref
 Cl vref 0 100p
 Rt4 vdd_ic t4 10k
 Rt3 0 t3 10k

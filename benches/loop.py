@@ -33,7 +33,7 @@ def circuit(env, cload, supply):
         '.include "%s"' % m.WINDOW_INC,
     ] + m.supply_and_pins(supply, CODE)
     return lines + [
-        "xdut vdd_ic 0 vref fb t4 t3 t2 t1 t0 %s alcvtref_open" % " ".join(m.TSD_PORTS),
+        "xdut vdd_ic 0 vref fb t4 t3 t2 t1 t0 alcvtref_open",
         "Vi fb vref dc 0 ac 0",
         "Ii 0 vref dc 0 ac 0",
         "Cl vref 0 %s" % cload,

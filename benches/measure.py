@@ -67,7 +67,6 @@ TEMP_TOL_C = 1e-6
 # cells/alcvtref.spice wraps alcvtref_open as xi, whose xcore holds xvtx
 ICORE_PROBE = "@n.xdut.xi.xsum.xmpf.nsg13_hv_pmos[ids]"
 PIN_SOURCES = ("t4s", "t3s", "t2s", "t1s", "t0s")       # T4 (MSB) .. T0
-TSD_PORTS = ("ts5", "ts4", "ts3", "ts2", "ts1", "ts0", "tsen", "ot")
 VECTORS = ("v(vref)", ICORE_PROBE) + tuple("v(%s)" % n for n in PIN_SOURCES)
 SCALE = "temp-sweep"
 TOP_DEFAULT = Path(__file__).resolve().parent.parent / "cells" / "alcvtref.spice"
@@ -426,21 +425,14 @@ def dc_args(grid):
     return "%g %g %g" % (grid[-1], grid[0], -step)   # swept from hot to cold (see deck_text)
 
 
-def tsd_pin_lines():
-    """The thermal-shutdown pins as the product's other rows run them: code 63 (the hottest trip,
-    so OT stays low to 125 C) and the sense on, each pin through 10 kohm to the supply; OT into 1 pF."""
-    return ["R%s vdd_ic %s 10k" % (pin, pin) for pin in TSD_PORTS[:-1]] + ["Cot ot 0 1p"]
-
-
-def supply_and_pins(supply, code, tsd=True):
-    """Supply through 1 ohm into vdd_ic; trim pins at CODE, each through 10 kohm; the thermal-
-    shutdown pins as tsd_pin_lines unless TSD is false (a bench that drives them itself)."""
+def supply_and_pins(supply, code):
+    """Supply through 1 ohm into vdd_ic; trim pins at CODE, each through 10 kohm."""
     lines = ["Vsup vsup 0 %s" % supply, "Rsup vsup vdd_ic 1"]
     for n, b in zip(PIN_SOURCES, bits(code)):
         pin = n[:-1]
         lines.append("V%s %s 0 %s" % (pin, n, "{vdd}" if b else "0"))
         lines.append("R%s %s %s 10k" % (pin, n, pin))
-    return lines + (tsd_pin_lines() if tsd else [])
+    return lines
 
 
 def reference_lines(title, header, netlist, top, code=0, supply="{vdd}"):
@@ -453,7 +445,7 @@ def reference_lines(title, header, netlist, top, code=0, supply="{vdd}"):
         '.include "%s"' % top,
     ] + supply_and_pins(supply, code)
     return lines + [
-        "xdut vdd_ic 0 vref t4 t3 t2 t1 t0 %s alcvtref" % " ".join(TSD_PORTS),
+        "xdut vdd_ic 0 vref t4 t3 t2 t1 t0 alcvtref",
         "Cl vref 0 100p",
         ".options method=gear reltol=1e-4 rshunt=1e12",
         # Initial guesses for the buffer's first-stage nodes: its high-gain loop is where Newton

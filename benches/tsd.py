@@ -8,7 +8,8 @@ TITLE = ("tsd: thermal-shutdown trip after the calibration at the hot insertion,
          "and OT in transients (rows tsd_trip_err, tsd_hyst, tsd_once, tsd_kick, tsd_powerup, tsd_enable)")
 
 production = m.production
-TS_PINS = m.TSD_PORTS[:6]
+TSD_PORTS = ("ts5", "ts4", "ts3", "ts2", "ts1", "ts0", "tsen", "ot")
+TS_PINS = TSD_PORTS[:6]
 HOT_C = production.T2
 TRIP_STEP_C = 0.25          # DC sweep step across the trip
 BELOW_C = 22.0              # up-sweep starts this far below the wanted trip, past the release
@@ -103,7 +104,7 @@ def crossing_value(times, v, t):
 
 def pin_lines(slope_code, ts, supply="{vdd}", tsen="{vdd}"):
     """Supply, trim pins, TS pins (a code, or a B-source expression per pin) and TSEN."""
-    lines = m.supply_and_pins(supply, slope_code, tsd=False)
+    lines = m.supply_and_pins(supply, slope_code)
     for k, pin in enumerate(TS_PINS):
         if isinstance(ts, int):
             lines.append("V%s %ss 0 %s" % (pin, pin, "{vdd}" if (ts >> (5 - k)) & 1 else "0"))
@@ -134,7 +135,7 @@ def deck(env, title, pins, control):
         '.include "%s"' % env.netlist,
         '.include "%s"' % env.top,
     ] + pins + [
-        "xdut vdd_ic 0 vref t4 t3 t2 t1 t0 %s alcvtref" % " ".join(m.TSD_PORTS),
+        "xdut vdd_ic 0 vref t4 t3 t2 t1 t0 %s alcvtref" % " ".join(TSD_PORTS),
         "Cl vref 0 100p",
         ".options method=gear reltol=1e-4 rshunt=1e12",
         ".nodeset v(xdut.xi.xbuf.x)=0.6 v(xdut.xi.xbuf.d)=0.9",

@@ -3,23 +3,18 @@
 * by r(code) into I25, vsum adds I25*Rtri to a copy of Vthn, buf drives 10 to 100 pF.
 * The buffer takes its bias from PR (an Iref copy), the rest from the extractor's PB.
 * ready holds the buffer off, its output and input filter at VSS, until vsum's gate chain has headroom.
-* Thermal shutdown: tsd_comp compares X with a tap of tsd_ladder on VREF; its output RAW goes
-* through tsd_filt's RC and Schmitt trigger to OT, which moves the tap up by the hysteresis.
 
 * The reference with its buffer's feedback input FB brought out, for the loop-gain bench only.
-.subckt alcvtref_open VDD VSS VREF FB T4 T3 T2 T1 T0 TS5 TS4 TS3 TS2 TS1 TS0 TSEN OT
+.subckt alcvtref_open VDD VSS VREF FB T4 T3 T2 T1 T0
 xcore VDD VSS PB PC N2 VTHN SEN IREF VREFC DF X T4 T3 T2 T1 T0 core
 xsu VDD VSS PB PC SEN startup
 xv25 VDD VSS PB PC IREF IGP PR v25gen
 xsum VDD VSS PB PC IGP VREFC X DF vsum
 xbuf VDD VSS VREFC FB VREF PR PC HOLD RDY buf
 xrdy VDD VSS PB IGP X HOLD RDY ready
-xtl VDD VSS PB VREF TAP TS5 TS4 TS3 TS2 TS1 TS0 TSEN OT RAW tsd_ladder
-xtc VDD VSS PB X TAP TSEN RAW tsd_comp
-xtf VDD VSS PB RAW HOLD TSEN OT tsd_filt
 .ends
 
 * The product: the buffer in unity-gain feedback, VREF = VREFC.
-.subckt alcvtref VDD VSS VREF T4 T3 T2 T1 T0 TS5 TS4 TS3 TS2 TS1 TS0 TSEN OT
-xi VDD VSS VREF VREF T4 T3 T2 T1 T0 TS5 TS4 TS3 TS2 TS1 TS0 TSEN OT alcvtref_open
+.subckt alcvtref VDD VSS VREF T4 T3 T2 T1 T0
+xi VDD VSS VREF VREF T4 T3 T2 T1 T0 alcvtref_open
 .ends

@@ -464,7 +464,9 @@ Second version: the thermal-shutdown sense
 
 DV-3 and DV-4 come from the review of the second-version plan. The runs are bench tsd (benches/
 tsd.py), ``signoff sim signoff/alcvtref.toml tsd`` at the five corners and over 20 mismatch samples
-at tt, on the tree that became this version (the sense's cells as schematics, the core extracted).
+at tt, on 45fe355, whose top held the sense (the sense's cells as schematics, the core extracted).
+The product's top does not hold it yet (failures.md 59), so the rows named below are not in
+signoff/alcvtref.toml now.
 
 .. list-table::
    :header-rows: 1

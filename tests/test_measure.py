@@ -768,10 +768,5 @@ def test_missing_start_up_file_fails(tmp_path, monkeypatch):
 def test_supply_and_pins_code_16():
     lines = m.supply_and_pins("{vdd}", 16)
     assert lines[:4] == ["Vsup vsup 0 {vdd}", "Rsup vsup vdd_ic 1", "Vt4 t4s 0 {vdd}", "Rt4 t4s t4 10k"]
-    assert lines[4:12] == ["Vt3 t3s 0 0", "Rt3 t3s t3 10k", "Vt2 t2s 0 0", "Rt2 t2s t2 10k",
-                           "Vt1 t1s 0 0", "Rt1 t1s t1 10k", "Vt0 t0s 0 0", "Rt0 t0s t0 10k"]
-    # the thermal-shutdown pins: code 63 and the sense on, each through 10 kohm to the supply
-    assert lines[12:] == ["Rts5 vdd_ic ts5 10k", "Rts4 vdd_ic ts4 10k", "Rts3 vdd_ic ts3 10k",
-                          "Rts2 vdd_ic ts2 10k", "Rts1 vdd_ic ts1 10k", "Rts0 vdd_ic ts0 10k",
-                          "Rtsen vdd_ic tsen 10k", "Cot ot 0 1p"]
-    assert m.supply_and_pins("{vdd}", 16, tsd=False) == lines[:12]
+    assert lines[4:] == ["Vt3 t3s 0 0", "Rt3 t3s t3 10k", "Vt2 t2s 0 0", "Rt2 t2s t2 10k",
+                         "Vt1 t1s 0 0", "Rt1 t1s t1 10k", "Vt0 t0s 0 0", "Rt0 t0s t0 10k"]

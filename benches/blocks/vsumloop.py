@@ -65,8 +65,8 @@ def circuit_lines(env, netlist_path, code, supply):
     for pin, bit in zip(("t4", "t3", "t2", "t1", "t0"), code_bits(code)):
         lines.append("V%s %sd 0 %s" % (pin, pin, "{vdd}" if bit else "0"))
         lines.append("R%s %sd %s 10k" % (pin, pin, pin))
-    lines += m.tsd_pin_lines() + [
-        "xdut vdd_ic 0 vref t4 t3 t2 t1 t0 %s alcvtref" % " ".join(m.TSD_PORTS),
+    lines += [
+        "xdut vdd_ic 0 vref t4 t3 t2 t1 t0 alcvtref",
         "Cl vref 0 100p",
         ".options method=gear reltol=1e-4 rshunt=1e12",
     ]

@@ -30,6 +30,6 @@ Bcode code VSS V = 16*u(v(T4,VSS)-v(VDD,VSS)/2) + 8*u(v(T3,VSS)-v(VDD,VSS)/2)
 Bvref VREF VSS V = 0.97*(1 + 2e-3*((236 + 3*v(code,VSS))/(262 + v(code,VSS)) - 276.2/275.4)*(temper - 27))
 + + 5e-7*(temper - 42.5)*(temper - 42.5)
 .ends stub_open
-.subckt alcvtref VDD VSS VREF T4 T3 T2 T1 T0 TS5 TS4 TS3 TS2 TS1 TS0 TSEN OT
+.subckt alcvtref VDD VSS VREF T4 T3 T2 T1 T0
 xi VDD VSS VREF T4 T3 T2 T1 T0 stub_open
 .ends alcvtref

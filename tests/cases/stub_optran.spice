@@ -33,12 +33,12 @@ R2 n2 n3 1k
 C2 n3 VSS 1.5915494e-9
 Eout OUT VSS n3 VSS 1
 .ends stub_buf
-.subckt alcvtref_open VDD VSS VREF FB T4 T3 T2 T1 T0 TS5 TS4 TS3 TS2 TS1 TS0 TSEN OT
+.subckt alcvtref_open VDD VSS VREF FB T4 T3 T2 T1 T0
 xsum VDD VSS X stub_sum
 xv25 VDD VSS stub_v25
 Bvrefc VREFC VSS V = 0.6 + 0.05*v(VDD, VSS) + {dvrefc}*pwl(time, 0, 0, 100u, 0, 110u, 1, 1, 1)
 xbuf VDD VSS VREFC FB VREF stub_buf
 .ends alcvtref_open
-.subckt alcvtref VDD VSS VREF T4 T3 T2 T1 T0 TS5 TS4 TS3 TS2 TS1 TS0 TSEN OT
-xi VDD VSS VREF VREF T4 T3 T2 T1 T0 TS5 TS4 TS3 TS2 TS1 TS0 TSEN OT alcvtref_open
+.subckt alcvtref VDD VSS VREF T4 T3 T2 T1 T0
+xi VDD VSS VREF VREF T4 T3 T2 T1 T0 alcvtref_open
 .ends alcvtref

@@ -24,6 +24,6 @@ Bvrefc VREFC VSS V = 0.7*(1 + 0.1*pwl(time - {bump_at}, -10, 0, 0, 0, 1u, 1, 20u
 Bvref vr VSS V = v(HOLD, VSS) > v(VDD, VSS)/2 ? 0.02*v(VDD, VSS) : v(VREFC, VSS)
 Rvref vr VREF 10
 .ends stub_open
-.subckt alcvtref VDD VSS VREF T4 T3 T2 T1 T0 TS5 TS4 TS3 TS2 TS1 TS0 TSEN OT
+.subckt alcvtref VDD VSS VREF T4 T3 T2 T1 T0
 xi VDD VSS VREF T4 T3 T2 T1 T0 stub_open
 .ends alcvtref

@@ -28,6 +28,6 @@ Cvthn VTHN VSS 1p
 Bvrefc VREFC VSS V = 0.7*(1 - exp(-time/12.7811e-6))
 Bvref VREF VSS V = v(VREFC, VSS)
 .ends stub_open
-.subckt alcvtref VDD VSS VREF T4 T3 T2 T1 T0 TS5 TS4 TS3 TS2 TS1 TS0 TSEN OT
+.subckt alcvtref VDD VSS VREF T4 T3 T2 T1 T0
 xi VDD VSS VREF T4 T3 T2 T1 T0 stub_open
 .ends alcvtref

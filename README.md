@@ -5,9 +5,10 @@ threshold-voltage summation reference after "Exploiting the Vth behavior to desi
 References and Temperature Sensors" (Amaral, Siqueira Dias, Bueno de Moraes), sections II and III.
 Only sg13_hv MOS devices, rppd and rhigh resistors and cap_cmim capacitors; 3.0–3.6 V, −40–125 C. Its TC is
 slope-trimmed by a static 5-bit code (pins T4..T0) and its output is buffered into 10–100 pF.
-It also gives a thermal-shutdown output: OT rises when the die passes a trip set by the static
-6-bit code TS5..TS0 (calibrated to 140 C at the hot insertion) and falls about 16 C below it;
-TSEN turns the sense off.
+A thermal-shutdown sense is designed (cells tsd_ladder, tsd_comp, tsd_filt and bench
+benches/tsd.py) but not yet in the product's top: OT rises when the die passes a trip set by the
+static 6-bit code TS5..TS0 (calibrated to 140 C at the hot insertion) and falls about 16 C below
+it; TSEN turns it off. With the sense in, the CI lost three runs (failures.md 59).
 
     VDD ──┬──────────┬───────────────┬──────────────┬──────────────┐
           │          │               │              │              │
@@ -19,6 +20,7 @@ TSEN turns the sense off.
      core = vtx + trim (cells/core.sch), drawn by layout/core.py and simulated extracted;
      ready (replica of vsum's gate chain) holds buf off, VREF at VSS, until the chain has headroom
 
+     designed, not in the top yet:
      VREF ──▶ tsd_ladder (TS5..TS0, TSEN) ──TAP──▶ tsd_comp ◀── X
                    ▲                                  │ RAW
                    └──── OT ◀── tsd_filt (RC, Schmitt) ◀┘   held by HOLD and TSEN
@@ -149,7 +151,7 @@ source stepping fails on the self-biased core and a 100 us transient finds the p
 trim sweep alone needs 160 of them at the nominal corners and five for each of its 100 mismatch
 samples (failures.md 54). signoff/pending
 holds two parts that are not rows (the 4:1 extractor ratio, which signoff's LVS can't compare,
-and the thermal sense, not built). `signoff run --release` was not run on this version.
+and the thermal sense, designed but not in the product yet). `signoff run --release` was not run on this version.
 
 ## Tree
 
@@ -161,7 +163,8 @@ and the thermal sense, not built). `signoff run --release` was not run on this v
     rules/      own rule scripts: LU.b on every part of N+, wide-metal spacing; the device-range check
     benches/    plain ngspice decks (line, startup, brownout, zerostart, idd; blocks/ for the review
                 rows; core/ for the core alone) and the command benches trim.py, trimsweep.py,
-                psrr.py, loop.py, tsd.py (the thermal-shutdown sense), vrefmodel.py (bench model),
+                psrr.py, loop.py, tsd.py (the thermal-shutdown sense, for a top with the sense in;
+                not in signoff/alcvtref.toml yet), vrefmodel.py (bench model),
                 modeltests.py, blocks/iref.py, blocks/vsumloop.py, blocks/curvature.py with
                 benches/measure.py; blocks/tsd_*.sp are the sense's block decks, run by hand
     model/      the Python model: blocks.py (fits of the block runs), vref.py (Vref and the trim),

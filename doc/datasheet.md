@@ -30,9 +30,6 @@ spread with process and mismatch (below). VREF is about 0.77 V at code 16, tt, 2
 | VSS | ground | substrate and ground |
 | VREF | output | reference, 10 to 100 pF to VSS |
 | T4..T0 | input | trim code, MSB first; static levels at VDD or VSS, complements made inside |
-| TS5..TS0 | input | thermal-shutdown trip code, MSB first; static, VDD or VSS |
-| TSEN | input | thermal-shutdown sense on (VDD) or off (VSS); static |
-| OT | output | over-temperature, VDD level; high from the trip until the die cools below the release |
 
 ## Operating range
 
@@ -283,7 +280,14 @@ here they carry 0.01 % of the 0.1 to 10 Hz power. The specification has no noise
 is about 75 ppm of VREF, so a user that needs less must filter VREF or the mirrors must be made
 larger.
 
-## Thermal shutdown
+## Thermal shutdown (designed, not in the product yet)
+
+The sense below is designed and was simulated inside the whole reference, but the product's top
+(cells/alcvtref.spice) does not contain it yet: with it in, the CI of 45fe355 lost three runs
+(failures.md 59). Its pins would be TS5..TS0 (trip code, MSB first, static), TSEN (sense on at
+VDD, static) and OT (over-temperature, VDD level). Its figures are from bench tsd on that commit
+(`signoff sim signoff/alcvtref.toml tsd`, five corners, and 20 mismatch samples at tt in the CI run
+of 45fe355; the sense's cells as schematics, the core extracted).
 
 V25 = VREF - X rises with temperature while VREF stays flat, so X falls about 1.1 mV/K near
 140 C. The sense compares X with a tap of a resistor string on VREF: the comparator's output RAW
@@ -316,8 +320,8 @@ the flip code's step.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| tsd_trip_err: trip after calibration, against 140 C | <= 4 C (goal 2) | TRIPERR | five corners |
-| tsd_trip_err_mc: the same over 20 mismatch samples | <= 4 C | TRIPMC | tt |
+| tsd_trip_err: trip after calibration, against 140 C | <= 4 C (goal 2) | 0.1 to 0.9 C | five corners |
+| tsd_trip_err_mc: the same over 20 mismatch samples | <= 4 C | 0.1 to 1.4 C | tt |
 | tsd_hyst: rising trip less falling trip | 10 to 20 C | 15.8 to 17.0 C | five corners |
 | tsd_once: 1 C past the trip, 10 mV of supply noise | OT rises once | 1 edge | five corners |
 | tsd_once_inside: 1 C inside the trip, same noise | never rises | 0 edges | five corners |
@@ -330,7 +334,7 @@ the flip code's step.
 
 The flip code at 125 C is 17 (ss) to 31 (ff) at the five corners, so the untrimmed trip spreads
 over about 20 C with process; the calibration takes it out. The supply current at tt, 27 C, is
-31.9 uA with the sense on.
+31.9 uA with the sense on (bench idd on that commit).
 
 The trip and the release come from DC temperature sweeps (up from 118 C, down from 152 C, 0.25 C a
 step), the filter's behaviour from transients at fixed temperatures: ngspice holds temperature

@@ -319,3 +319,9 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     the filter and its release delay where ngspice's 100 us transient operating point left them,
     still charging. An operating point at the same code with 500 us of transient gives OT high.
     Fix: the sense's decks run the transient operating point for 500 us.
+59. **With the sense in the product, the clean-clone CI of 45fe355 failed.** The trim sweep at sf
+    had not finished after its 30 minutes (it took about 4 before), the 1 ms start-up at sf, -40 C,
+    stopped on a too-small time step near 2.8 V ("trouble with node vdd_ic"), and zerostart at ff,
+    125 C, printed no settling figure; the rows took 2964 s against 1742 s. Not traced yet. The
+    sense's cells, bench and calibration stay in the tree, and the product's top is the one
+    without them until these runs are understood.
