@@ -320,17 +320,22 @@ the flip code's step.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| tsd_trip_err: trip after calibration, against 140 C | <= 4 C (goal 2) | 0.1 to 0.9 C | five corners |
+| tsd_trip_err: trip after calibration, against 140 C | <= 4 C (goal 2) | 0.1 to 0.9 C | tt, ss, ff, sf |
 | tsd_trip_err_mc: the same over 20 mismatch samples | <= 4 C | 0.1 to 1.4 C | tt |
-| tsd_hyst: rising trip less falling trip | 10 to 20 C | 15.8 to 17.0 C | five corners |
-| tsd_once: 1 C past the trip, 10 mV of supply noise | OT rises once | 1 edge | five corners |
-| tsd_once_inside: 1 C inside the trip, same noise | never rises | 0 edges | five corners |
-| tsd_kick: VREF when OT rises (noise included) | <= 1 mV | 0.05 to 0.15 mV | five corners |
-| tsd_powerup: OT through 10 us and 1 ms ramps, 10 C below the trip | <= 0.5 V | 1.3 mV | five corners |
-| tsd_enable: VREF when TSEN turns on and off, 10 C past the trip | <= 1 mV | 0.46 to 0.58 mV | five corners |
-| tsd_enable_off: OT while TSEN is low, 10 C past the trip | <= 0.5 V | 0.9 mV | five corners |
-| tsd_comp_current: comparator | <= 1 uA | 0.49 to 0.71 uA | five corners, 118 to 152 C |
-| tsd_ladder_current: string, from VREF | <= 1 uA | 0.33 to 0.52 uA | five corners, 118 to 152 C |
+| tsd_hyst: rising trip less falling trip | 10 to 20 C | 15.75 to 17.0 C | tt, ss, ff, sf |
+| tsd_once: 1 C past the trip, 10 mV of supply noise | OT rises once | 1 edge | tt, ss, ff, sf |
+| tsd_once_inside: 1 C inside the trip, same noise | never rises | 0 edges | tt, ss, ff, sf |
+| tsd_kick: VREF when OT rises (noise included) | <= 1 mV | 0.12 to 0.16 mV | tt, ss, ff, sf |
+| tsd_powerup: OT through 10 us and 1 ms ramps, 10 C below the trip | <= 0.5 V | 1.3 mV | tt, ss, ff, sf |
+| tsd_enable: VREF when TSEN turns on and off, 10 C past the trip | <= 1 mV | 0.46 to 0.59 mV | tt, ss, ff, sf |
+| tsd_enable_off: OT while TSEN is low, 10 C past the trip | <= 0.5 V | 0.9 mV | tt, ss, ff, sf |
+| tsd_comp_current: comparator | <= 1 uA | 0.49 to 0.71 uA | tt, ss, ff, sf, 118 to 152 C |
+| tsd_ladder_current: string, from VREF | <= 1 uA | 0.33 to 0.50 uA | tt, ss, ff, sf, 118 to 152 C |
+
+At fs the run printed no figures: its TSEN transient stopped on a too-small time step at both
+step limits, after the calibration had put the trip 0.4 C from 140 C. In an earlier run of the
+same bench (0.2 C steps) fs gave every figure within its row. The nominal figures above are from
+the CI run of 45fe355 (0.25 C steps).
 
 The flip code at 125 C is 17 (ss) to 31 (ff) at the five corners, so the untrimmed trip spreads
 over about 20 C with process; the calibration takes it out. The supply current at tt, 27 C, is
