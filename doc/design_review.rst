@@ -99,7 +99,7 @@ Plan review
      - ``.ci/run`` on a clean clone of 6e13bdb with an empty HOME: 1819 s on 8 cores, the alcvtref
        rows 1075 s and its six faults 690 s, just over the 30 minutes aimed at; on 9d7cc3c, with
        the curvature term, ready gate and series-unit core since added, 2427 s (rows 1742 s,
-       faults 613 s), over it
+       faults 613 s), and on d5ff87a 1983 s (rows 1386 s, faults 527 s), over it
    * - DR-13 slew and current
      - at the low bias end stage 2 slews at 0.06 V/us
      - medium

@@ -142,13 +142,14 @@ The project needs the sign-off command `signoff` (installed on this machine; `si
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
-installs what it uses and calls `make test`. On a clean clone of 9d7cc3c with an empty HOME,
-`.ci/run` took 2427 s on 8 cores and exited 0: alcvtref SIGNOFF PASS (36 of 36 rows, its six
-faults caught) and alcvtref_core SIGNOFF PASS, pytest 366 passed (this machine, 2026-12-26).
-That is 40 minutes, still over the 30 minutes aimed at: the alcvtref rows took 1742 s and the
-faults 613 s. Nearly every run's time is whole-circuit operating points, about 5 s each (ngspice's
-source stepping fails on the self-biased core and a 100 us transient finds the point), and the
-trim sweep alone needs 160 of them at the nominal corners and five for each of its 100 mismatch
+installs what it uses and calls `make test`. On a clean clone of d5ff87a with an empty HOME,
+`.ci/run` took 1983 s on 8 cores and exited 0: alcvtref SIGNOFF PASS (36 of 36 rows, its six
+faults caught) and alcvtref_core SIGNOFF PASS, pytest 375 passed (this machine, 2026-12-26).
+That is 33 minutes, still over the 30 minutes aimed at: the alcvtref rows took 1386 s and the
+faults 527 s (the clean clone of 9d7cc3c took 2427 s, with other runs on the machine). Nearly
+every run's time is whole-circuit operating points, about 5 s each (ngspice's source stepping
+fails on the self-biased core and a 100 us transient finds the point), and the trim sweep alone
+needs 160 of them at the nominal corners and five for each of its 100 mismatch
 samples (failures.md 54). signoff/pending
 holds two parts that are not rows (the 4:1 extractor ratio, which signoff's LVS can't compare,
 and the thermal sense, designed but not in the product yet). `signoff run --release` was not run on this version.

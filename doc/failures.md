@@ -298,7 +298,8 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     clean-clone CI of 9d7cc3c then took 2427 s: the faults 613 s, but the rows 1742 s, longer than
     the 1680 s at one job a core before the cut. signoff starts the benches in the order of their
     rows, and the model bench's 25 runs, about 100 to 190 s of CPU each, started 989 s in, on
-    cores three times oversubscribed. Still over 30 minutes; not solved.
+    cores three times oversubscribed. The clean-clone CI of d5ff87a, with nothing else on the
+    machine, took 1983 s (rows 1386 s, faults 527 s). Still over 30 minutes; not solved.
 55. **The shutdown ladder made of one unit resistor was 592 rhigh instances (1800 nodes).** Every
     whole-circuit bench simulates the ladder, and one ladder bench run took 14 s instead of 3 s.
     The kit's rhigh model gives a long resistor and the unit the same temperature coefficient
