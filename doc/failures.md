@@ -290,7 +290,9 @@ Each note: symptom, cause, fix. Runs are ngspice 45 on the kit's tt models unles
     ngspice's source stepping failing before the 100 us transient (note 44); the points cost
     next to nothing. A shorter transient, source stepping off, a supply ramp in the transient
     and nodesets from an earlier solution all landed the whole circuit 24 uV to 2 mV elsewhere,
-    or failed at some codes, so the operating point stays as it is. The faults then took 1017 s,
+    or failed at some codes, so the operating point stays as it is. A 1 or 2 us transient step
+    saved nothing and lost one of 32 operating points; sweeping the codes inside one 2-D DC sweep
+    made ngspice solve an operating point at every outer step and lose most inner ones. The faults then took 1017 s,
     because signoff runs them side by side with its jobs shared out, and the trim sweep's fault
     ran its five corners two at a time. Fix: a sample sweeps the code +-1; the second deck checks
     the mismatch draw (the threshold and mobility draws of two devices, echoed by ngspice)
