@@ -60,7 +60,7 @@ reset test, OpenROAD flow, a logic fault) therefore have nothing to judge.
 The datasheet (doc/datasheet.md) has every figure with its plots, the production trim procedure,
 the trim yield, the error budget, noise and area. The figures below are from
 `signoff run signoff/alcvtref.toml` in the clean-clone CI run of 9d88572 (this machine,
-2026-12-26), with the core (vtx + trim) drawn by layout/core.py and simulated from its extraction
+2026-12-26); the clean-clone CI run of d5ff87a printed the same figures in its table. Both ran with the core (vtx + trim) drawn by layout/core.py and simulated from its extraction
 (Magic's, parallel fingers merged), and the other five blocks as xschem schematics, as the
 specification places them. signoff prints such a row as "met on the schematic" because the bench
 also holds blocks without a layout. "tt" is 3.3 V, 27 C. Rows marked "model" are the Python
