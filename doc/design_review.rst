@@ -458,6 +458,11 @@ of those apart; the rise was not traced further.
      - low
      - MSH at W/L 1/4 (2/8 um) with MPCT at 1/10 instead of 1/12 (doc/attempts/x_vthn_4.md)
      - rows x_vthn and x_vthn_code (signoff run)
+   * - Datasheet overstated trim reach at ff-MOS, wcs
+     - 10 fixed-seed mismatch samples there: 8 clamp at code 31, one at 64.1 ppm/C
+     - low
+     - datasheet now says so; no row binds that crossing
+     - none in CI; that run not repeated
 
 Second version: the thermal-shutdown sense
 ------------------------------------------

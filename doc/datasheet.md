@@ -101,9 +101,10 @@ Before trim, at code 16, VREF's box TC is 11.8 ppm/C at tt (model) and 11.8 to 8
 worst at sf) over the corners, and 19.0 ppm/C on average over the 20 mismatch samples of the CI
 run at tt, with a standard deviation of 14.7 ppm/C and a worst sample of 54.8 ppm/C. The trim
 moves the least-squares slope by 10.2 to 13.6 ppm/C a code (rows trim_step_min and
-trim_step_max), with no reversal over the 32 codes, so its reach of about 360 ppm/C covers every
-corner and sample that was run. At the crossing of ff MOS with wcs resistors the best setting
-lies just past code 31 (doc/crossings.md).
+trim_step_max), with no reversal over the 32 codes, so its reach of about 360 ppm/C covers the
+five corners and their mismatch samples. At the crossing of ff MOS with wcs resistors and
+capacitors the best setting lies past code 31, so the procedure's code clamps at 31
+(doc/crossings.md), and with mismatch a part there can stay above 60 ppm/C after trim.
 
 VREF at 27 C, code 16, is 773.6 mV at tt. Over the 20 mismatch samples its standard deviation is
 4.4 mV (764.1 to 782.0 mV); over the corners it runs from 736.9 mV (ff) to 809.7 mV (ss) (model).
