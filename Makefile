@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF_JOBS ?= $(shell echo $$((3 * $$(nproc))))
 YIELD_JOBS ?= $(shell nproc)
 
-.PHONY: all netlist layout extracted rules main test pytest signoff pending trim-sch crossings plots procedure yield budget clean
+.PHONY: all netlist layout extracted rules main test pytest signoff pending trim-sch tsd-blocks crossings plots procedure yield budget clean
 all: main
 
 netlist: $(NETLISTS)
@@ -95,6 +95,16 @@ test: netlist layout extracted pytest rules
 	  name=$$(basename $$config .toml); \
 	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/signoff-$$name.log; \
 	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+# The thermal sense's block decks at tt, outside CI: the kit's own .spiceinit finds the corner
+# libraries under $(PDK_ROOT) and loads its compiled models; each deck's output in build/tsd_blocks/.
+TSD_DECKS := tsd_ladder tsd_comp tsd_filt
+tsd-blocks: $(TSD_DECKS:%=build/netlist/%.spice)
+	@mkdir -p build/tsd_blocks
+	set -o pipefail; for deck in $(TSD_DECKS); do \
+	  SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice ngspice -b benches/blocks/$$deck.sp \
+	    2>&1 | tee build/tsd_blocks/$$deck.log || exit 1; \
 	done
 
 # The procedure's target chord slope from the typical model (written into model/procedure.py).

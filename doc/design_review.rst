@@ -254,8 +254,8 @@ Review of the first cut
 Reviews of the changes
 ----------------------
 
-Each change of architecture was read by one helper, who reported only faults shown with a failing
-case.
+Each change of architecture was read once, by reading alone, before it was built; only faults
+shown with a failing case are listed.
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +303,8 @@ case.
 Second version: power-up and rejection
 --------------------------------------
 
-The finding DV-2 comes from the review of the second-version plan; G1 to G7 from one helper's
-reading of the ready gate as built (cells/ready.sch, buf.sch, vsum.sch and the benches), before
+The finding DV-2 comes from the review of the second-version plan; G1 to G7 from a reading
+of the ready gate as built (cells/ready.sch, buf.sch, vsum.sch and the benches), before
 the last sizing. "signoff run" here is the run named at the end of the README.
 
 .. list-table::

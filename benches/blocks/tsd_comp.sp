@@ -1,8 +1,8 @@
 * tsd_comp: offset_mv at X = 0.45 V and offset_drift_uv_per_k (27 to 160 C), idd_ua on and off, delay_us at 5 mV overdrive, kickback into 300 kohm / 1 pF (kick_x_uv, kick_tap_uv), cx_ff; -40, 27 and 160 C
 * corner (tt here): a run at another corner or bias replaces these five lines
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=3.3
 .param ipb=0.53u
 .options method=gear reltol=1e-4 rshunt=1e12

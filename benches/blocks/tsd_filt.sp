@@ -1,8 +1,8 @@
 * tsd_filt: set_delay_us and clear_delay_us after RAW steps, reject_us (longest RAW pulse that leaves OT low), release_us after HOLD falls, ot_peak_v on VDD ramps of 10 us and 1 ms; 27 and 160 C
 * corner (tt here): a run at another corner replaces these four lines
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=3.3
 .options method=gear reltol=1e-4 rshunt=1e12
 

@@ -1,8 +1,8 @@
 * tsd_ladder: TAP/VREF over the 64 codes against the unit counts, OT and RAW steps, string current and its enable ramp
 * corner (tt, 27 C here): a run at another corner or temperature replaces these five lines
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=3.3
 .temp 27
 .options method=gear reltol=1e-4 rshunt=1e12
