@@ -138,21 +138,27 @@ Longer runs outside CI, each recorded in doc/datasheet.md or doc/crossings.md:
     make plots       # the datasheet's plots (doc/plot_*.png) from the last signoff run and the yield
     make crossings   # each block's shortest bench where the corner ranges cross
 
+and one whose figures are design checks of the thermal sense's cells, kept in its logs only:
+
+    make tsd-blocks  # the sense's block decks at tt, with the kit's .spiceinit (build/tsd_blocks/)
+
 The project needs the sign-off command `signoff` (installed on this machine; `signoff help`),
 ngspice, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (/opt/pdk). `signoff run` ends
 with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending; `make test` fails on SIGNOFF FAIL or ERROR. CI (`.ci/run`)
-installs what it uses and calls `make test`. On a clean clone of d5ff87a with an empty HOME,
-`.ci/run` took 1983 s on 8 cores and exited 0: alcvtref SIGNOFF PASS (36 of 36 rows, its six
-faults caught) and alcvtref_core SIGNOFF PASS, pytest 375 passed (this machine, 2026-12-26).
-That is 33 minutes, still over the 30 minutes aimed at: the alcvtref rows took 1386 s and the
-faults 527 s (the clean clone of 9d7cc3c took 2427 s, with other runs on the machine). Nearly
-every run's time is whole-circuit operating points, about 5 s each (ngspice's source stepping
+installs what it uses and calls `make test`. On a clean clone of a8ca5e7 with an empty HOME,
+`.ci/run` took 3285 s on 8 cores and 22,718 CPU seconds (user plus sys) and exited 0: alcvtref
+SIGNOFF PASS (36 of 36 rows in 2391 s, its six faults caught in 790 s) and alcvtref_core SIGNOFF
+PASS, pytest 375 passed (this machine, 2026-12-27). That is over the 30 minutes aimed at and
+nearly twice the 12,000 CPU seconds that keep a 2-core run under 120 minutes (signoff/pending
+ci-cpu-time; the clean clone of d5ff87a took 1983 s on 8 cores). Nearly every run's time is whole-circuit operating points, about 5 s each (ngspice's source stepping
 fails on the self-biased core and a 100 us transient finds the point), and the trim sweep alone
-needs 160 of them at the nominal corners and five for each of its 100 mismatch
-samples (failures.md 54). signoff/pending
-holds two parts that are not rows (the 4:1 extractor ratio, which signoff's LVS can't compare,
-and the thermal sense, designed but not in the product yet). `signoff run --release` was not run on this version.
+needs 160 of them at the nominal corners and five for each of its 100 mismatch samples
+(failures.md 54). signoff/pending holds, besides that, parts that are not rows: the 4:1
+extractor ratio, which signoff's LVS can't compare; the thermal sense, designed but not in the
+product yet; and the third version's parts not built (every node defined at DC, the ready gate
+on accuracy with RDY, the other blocks drawn, the integrator's datasheet tables).
+`signoff run --release` was not run on this version.
 
 ## Tree
 
@@ -167,7 +173,7 @@ and the thermal sense, designed but not in the product yet). `signoff run --rele
                 psrr.py, loop.py, tsd.py (the thermal-shutdown sense, for a top with the sense in;
                 not in signoff/alcvtref.toml yet), vrefmodel.py (bench model),
                 modeltests.py, blocks/iref.py, blocks/vsumloop.py, blocks/curvature.py with
-                benches/measure.py; blocks/tsd_*.sp are the sense's block decks, run by hand
+                benches/measure.py; blocks/tsd_*.sp are the sense's block decks (make tsd-blocks)
     model/      the Python model: blocks.py (fits of the block runs), vref.py (Vref and the trim),
                 noise.py (.noise at VREF), procedure.py (the production trim procedure),
                 set_target.py, yield_report.py, budget.py
