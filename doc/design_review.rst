@@ -254,8 +254,8 @@ Review of the first cut
 Reviews of the changes
 ----------------------
 
-Each change of architecture was read once, by reading alone, before it was built; only faults
-shown with a failing case are listed.
+Each change of architecture was read once, by reading alone; only faults shown with a failing
+case are listed.
 
 .. list-table::
    :header-rows: 1
